@@ -1,0 +1,36 @@
+* kaivo bench surroundings: sources, inductor, divider load
+
+.param band=4 vtune=0.9 hp=1 ten=2n kick=1m tsw1=1 tsw2=2
+.param bit0={band-2*floor(band/2)} bit1={floor(band/2)-2*floor(band/4)} bit2={floor(band/4)}
+
+* supplies, the divider on its own so idd is the ip's alone
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+
+* digital pins through 1 kohm with 100 ps edges
+ven en_s 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
+ren en_s en 1k
+vhp hp_s 0 pwl(0 {hp*vdd} {tsw1} {hp*vdd} {tsw1+100p} {(1-hp)*vdd} {tsw2} {(1-hp)*vdd} {tsw2+100p} {hp*vdd})
+rhp hp_s hp 1k
+vb0 b0_s 0 {bit0*vdd}
+rb0 b0_s band0 1k
+vb1 b1_s 0 {bit1*vdd}
+rb1 b1_s band1 1k
+vb2 b2_s 0 {bit2*vdd}
+rb2 b2_s band2 1k
+
+* reference current with its source's 1 mohm
+iiref 0 iref 20u
+riref iref 0 1meg
+
+* tuning through the loop filter's 1 kohm and 100 pf
+vvt vt_s 0 {vtune}
+rvt vt_s vtune 1k
+cvt vtune 0 100p
+
+* the only kick: 1 mv in series with one inductor end, stepped at the en edge
+vkick tankp tankp_l pwl(0 0 {ten} 0 {ten+100p} {kick})
+xind tankp_l tankn vdd inductor
+
+xdut vdd 0 en hp band0 band1 band2 vtune iref tankp tankn outp outn kaivo_vco
+xload outp outn vddl 0 divider_load

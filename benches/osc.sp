@@ -1,0 +1,20 @@
+kaivo osc: whole vco from the en edge, band 4, vtune 0.9 v
+
+.include $ROOT/benches/fixture.sp
+.include $ROOT/benches/divider_load.sp
+.include $ROOT/cells/kaivo_vco.sp
+.include $ROOT/cells/vco_core.sp
+.param hp=1 band=4 vtune=0.9
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(tankp) v(tankn) i(vdd) v(xload.tail1)
+tran 4.5p 150n 0 4.5p
+let vout = v(outp)-v(outn)
+let vtank = v(tankp)-v(tankn)
+let idd = -i(vdd)
+let vtail1 = v(xload.tail1)
+wrdata osc.dat vout vtank idd vtail1
+.endc
+.end

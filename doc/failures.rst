@@ -1,0 +1,81 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. The figures come from
+ngspice runs at tt (1.80 V, 27 C) on the schematic unless an entry names
+another corner.
+
+Varactor Q and C(V) side
+------------------------
+
+The first tank biased the varactor gates on the coupled node and put source,
+drain and n-well on VTUNE (accumulation side). The tank's differential
+resistance at band 4 came out near 100 ohm, against about 490 ohm for the
+inductor alone, and the swing was half the plan's.
+
+Cause: the kit model gives a one-device varactor with many fingers
+(W 800 um, nf 80) a Q near 1 at 2 GHz in accumulation. Repeated nf = 1
+instances read Q 155, but the accumulation connection also needs VREF near
+1.6 to 1.7 V to keep the HP swing on one side of the C minimum, which the IREF
+pin cannot give at 1.62 V.
+
+Fix: inversion-mode varactors with source and drain on the coupled node, the
+gate on VTUNE and the well on VDD. C falls monotonically as VTUNE rises and
+has no minimum to cross. Q is 70 to 100 at 2 GHz.
+
+Pair output conductance
+-----------------------
+
+With the tank opened for .ac (each CB returned to an AC ground at VDD), the
+pair alone took the tank from 304 ohm to 216 ohm.
+
+Cause: gm/gds of nfet_01v8 at L 0.15 um is 23 at the HP density, so the two
+devices load the tank with about 750 ohm differential.
+
+Fix: L 0.25 um, where gm/gds is 69 at the same density and gm/ID is 12.6
+against 13.1.
+
+Frequency plan after the varactor change
+----------------------------------------
+
+The inversion-mode varactor left the top band above 3.2 GHz in the first
+.ac run, because the fixed capacitance fell far below the 0.6 pF differential
+budget.
+
+Fix: a larger varactor (W 400 um behind 8 pF), a 0.43 pF bank unit and
+1.24 pF of padding a side to VSS, which set the top near 2.38 GHz and the
+bottom near 1.56 GHz at tt.
+
+Bank switch gate-drain voltage
+------------------------------
+
+With the off plates biased at VREF (1.46 V), the plate peak reached 2.1 V at a
+0.65 V single-ended tank swing, against 1.98 V for the off switch's
+gate-drain voltage.
+
+Fix: the plate-bias inverters run from the tail's cascode line (about 1.0 V),
+which keeps the plate between about 0.35 and 1.7 V. The cascode line carries
+no DC load from them.
+
+HP swing above the plan
+-----------------------
+
+With 0.44 mA HP units the HP tank swing reached 1.37 V differential at band 0,
+VTUNE 1.6 V, against the plan's 0.9 to 1.15 V.
+
+Cause: the tank resistance with the L 0.25 um pair is higher than the plan's
+estimate.
+
+Fix: 0.36 mA HP units, giving 0.94 to 1.21 V over the bands at tt.
+
+Buffer sink current
+-------------------
+
+The first coverage run at tt missed swing_high (194 mV) and swing_low
+(149 mV).
+
+Cause: the buffer sinks were scaled from a 20 uA reference of W 2 um,
+L 1 um, while the tail's reference is W 4 um, L 0.5 um, so each sink ran at
+about 75 uA in place of 0.3 mA.
+
+Fix: sinks at L 0.5 um, 15 times the reference's width.
