@@ -1,12 +1,13 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/kaivo.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= osc
 CORNER ?= tt
 
-.PHONY: all vco sim test tables signoff startup-check plots clean
+.PHONY: all vco sim test check tables signoff startup-check plots clean
 
-all: tables test signoff
+all: tables check
 
 # the whole vco at the typical corner, figures printed
 vco:
@@ -18,12 +19,16 @@ sim:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the tests, then every sign-off configuration whole
+check: test
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
 tables:
 	$(PYTHON) sizing/gmid.py tables
 	$(PYTHON) sizing/varactor_cv.py
 
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 startup-check:
 	$(PYTHON) tools/startup_check.py --config $(CONFIG) --record doc/startup_check.rst

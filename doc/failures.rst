@@ -14,14 +14,18 @@ resistance at band 4 came out near 100 ohm, against about 490 ohm for the
 inductor alone, and the swing was half the plan's.
 
 Cause: the kit model gives a one-device varactor with many fingers
-(W 800 um, nf 80) a Q near 1 at 2 GHz in accumulation. Repeated nf = 1
+(W 800 um, nf 80) a Q near 1 at 2 GHz in accumulation, because its body
+resistance network does not scale with the finger count. Repeated nf = 1
 instances read Q 155, but the accumulation connection also needs VREF near
 1.6 to 1.7 V to keep the HP swing on one side of the C minimum, which the IREF
 pin cannot give at 1.62 V.
 
 Fix: inversion-mode varactors with source and drain on the coupled node, the
 gate on VTUNE and the well on VDD. C falls monotonically as VTUNE rises and
-has no minimum to cross. Q is 70 to 100 at 2 GHz.
+has no minimum to cross. The branch (8 pF, W 400 um at nf 40, 5 kOhm) reads a
+Q of 21 to 31 at VTUNE 0.2 V and 10 to 11 at 1.6 V in sizing/varactor_cv.py.
+The same width as 40 separate fingers reads 54 to 82 and 16 to 23, so the
+finger count of one instance still limits the modelled Q.
 
 Pair output conductance
 -----------------------
@@ -79,3 +83,27 @@ L 1 um, while the tail's reference is W 4 um, L 0.5 um, so each sink ran at
 about 75 uA in place of 0.3 mA.
 
 Fix: sinks at L 0.5 um, 15 times the reference's width.
+
+Bottom of the range at ff_cold
+------------------------------
+
+The first run at every corner missed coverage_bottom at ff_cold, with the
+lowest frequency at 1707 MHz (LP) and 1718 MHz (HP) against 1700 MHz. The
+MIM capacitance is 12% low there, and the top-band margin at ss_hot was
+62 MHz.
+
+Fix: a 0.48 pF bank unit in place of 0.43 pF, which lowers band 7 by about
+2.5% and leaves the top band unchanged.
+
+Bank switch gate voltage at ff_cold
+-----------------------------------
+
+The coverage bench reads a peak gate-source voltage of 2.03 V (HP) and
+2.00 V (LP) at ff_cold, against the 1.98 V bound. It is on the bank switches
+that are on: the gate sits at VDD (1.98 V) and the plates, held at VSS
+through 40 kOhm, carry 20 to 45 mV of ripple from the RF current through the
+switch. Every other device stays at 1.76 V or below.
+
+This is not fixed in the first cut. A gate drive a little below VDD, or an
+on-state plate level a little above VSS, would clear it. It stands in the
+pending list.
