@@ -102,7 +102,8 @@ The coverage bench reads a peak gate-source voltage of 2.03 V (HP) and
 2.00 V (LP) at ff_cold, against the 1.98 V bound. It is on the bank switches
 that are on: the gate sits at VDD (1.98 V) and the plates, held at VSS
 through 40 kOhm, carry 20 to 45 mV of ripple from the RF current through the
-switch. Every other device stays at 1.76 V or below.
+switch. In the band 7 point at VTUNE 0.2 V, read device by device, the pair
+reached 1.50 V, the varactors 1.64 V and the buffer followers 1.00 V.
 
 This is not fixed in the first cut. A gate drive a little below VDD, or an
 on-state plate level a little above VSS, would clear it. It stands in the
