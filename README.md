@@ -32,7 +32,34 @@ phase-noise model is not built.
 
 ## Results
 
-RESULTS_TABLE
+Every row of the specification, as judged by `signoff run signoff/kaivo.toml`, the
+last step of `.ci/run`, on the schematic with estimated wire loads. The corners are
+tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V,
+-40 C), with the kit's res and cap corners, in both modes where the row asks. The
+seeds are fixed, so a rerun reproduces these figures, and build/signoff/kaivo/spec/values.csv
+holds every value of the run. Phase noise waits for the model, and the drawn core's
+row waits for its layout. The verdict of that run is SIGNOFF OPEN.
+
+| Row | Limit | Figure at tt | Worst over corners | Source | Status |
+|---|---|---|---|---|---|
+| function_tt | at least 1700 and at most 2200 MHz | 1857 (tt hp=1) | 1857 (tt hp=1) | schematic, bench osc | met |
+| function | at least 1700 and at most 2200 MHz | 1857 (tt hp=1) | 1726 (ss_hot hp=1) | schematic, bench osc | met |
+| coverage_bottom | at most 1700 MHz | 1545 (tt hp=1) | 1675 (ff_cold hp=1) | schematic, bench coverage | met |
+| coverage_top | at least 2200 MHz | 2376 (tt hp=0) | 2262 (ss_hot hp=0) | schematic, bench coverage | met |
+| band_overlap | at least 20 MHz | 75.83 (tt hp=1) | 44.59 (ff_cold hp=0) | schematic, bench coverage | met |
+| startup | at most 150 ns | 32.19 (tt hp=1) | 88.25 (ss_cold hp=0) | schematic, bench startup | met |
+| mode_switch | at most 150 ns | 44.27 (tt) | 84.69 (ss_cold) | schematic, bench modeswitch | met |
+| swing_high | at least 200 mV | 466.3 (tt hp=1) | 424.9 (ss_cold hp=1) | schematic, bench coverage | met |
+| swing_low | at least 150 mV | 209.3 (tt hp=0) | 166.8 (ss_cold hp=0) | schematic, bench coverage | met |
+| swing_low_mismatch | at least 150 mV | 220.8 (tt hp=0 sample 9) | 220.8 (tt hp=0 sample 9) | schematic, bench startup | met |
+| current_high | at most 10 mA | 6.594 (tt hp=1) | 6.594 (tt hp=1) | schematic, bench coverage | met |
+| current_low | at most 3.5 mA | 3.075 (tt hp=0) | 3.075 (tt hp=0) | schematic, bench coverage | met |
+| pn_high | at most -110 dBc/Hz | not built | not built | model | pending (model not built) |
+| pn_low | at most -100 dBc/Hz | not built | not built | model | pending (model not built) |
+| pn_high_stretch | at most -116 dBc/Hz | not built | not built | model | stretch, pending (model not built) |
+| pn_range_stretch | at least 12 dB | not built | not built | model | stretch, pending (model not built) |
+| model_amplitude | at most 15 % | not built | not built | model | pending (model not built) |
+| core_top (drawn core) | at least 2200 MHz | not built | not built | extracted layout, bench core_top | pending (vco_core not drawn) |
 
 ## Use
 
