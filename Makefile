@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= osc
 CORNER ?= tt
 
-.PHONY: all vco sim test check tables signoff startup-check plots clean
+.PHONY: all vco sim test check tables signoff startup-check crossings plots clean
 
 all: tables check
 
@@ -38,3 +38,6 @@ plots:
 
 clean:
 	rm -rf build
+
+crossings:
+	$(PYTHON) tools/crossings.py --record doc/crossings.rst

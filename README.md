@@ -80,7 +80,9 @@ whole on every configuration in signoff/):
 `make sim BENCH=coverage CORNER=ss_hot` runs one bench at one corner,
 `make tables` regenerates the gm/ID and varactor tables, `make
 startup-check` reruns the start-up bench with a tighter solver tolerance,
-and `make plots` redraws the datasheet plots from the last sign-off run.
+`make crossings` runs the osc and startup benches at corner crossings
+outside the sign-off set, and `make plots` redraws the datasheet plots from
+the last sign-off run. The last three record their results in doc/.
 `.ci/run` does all of this from a clean clone.
 
 ## Layout of the repository
