@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= osc
 CORNER ?= tt
 
-.PHONY: all vco sim test check tables signoff startup-check crossings plots clean
+.PHONY: all vco sim test check tables signoff startup-check crossings wake plots clean
 
 all: tables check
 
@@ -41,3 +41,6 @@ clean:
 
 crossings:
 	$(PYTHON) tools/crossings.py --record doc/crossings.rst
+
+wake:
+	$(PYTHON) tools/wake.py --record doc/wake.rst --plot doc/plots/wake_tt.png

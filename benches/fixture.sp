@@ -1,6 +1,6 @@
 * kaivo bench surroundings: sources, inductor, divider load
 
-.param band=4 vtune=0.9 hp=1 ten=2n kick=1m tsw1=1 tsw2=2
+.param band=4 vtune=0.9 hp=1 ten=2n kick=1m tsw1=1 tsw2=2 en0=0
 .param bit0={band-2*floor(band/2)} bit1={floor(band/2)-2*floor(band/4)} bit2={floor(band/4)}
 
 * supplies, the divider on its own so idd is the ip's alone
@@ -8,7 +8,8 @@ vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 
 * digital pins through 1 kohm with 100 ps edges
-ven en_s 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
+* en starts at en0 (0 low, 1 high) and rises at ten
+ven en_s 0 pwl(0 {en0*vdd} {ten} {en0*vdd} {ten+100p} {vdd})
 ren en_s en 1k
 vhp hp_s 0 pwl(0 {hp*vdd} {tsw1} {hp*vdd} {tsw1+100p} {(1-hp)*vdd} {tsw2} {(1-hp)*vdd} {tsw2+100p} {hp*vdd})
 rhp hp_s hp 1k

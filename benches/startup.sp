@@ -9,9 +9,10 @@ kaivo startup: en edge with no initial condition, band 7 at vtune 0.2 v
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn)
+save v(outp) v(outn) v(xdut.xcore.vref)
 tran 4.5p 260n 0 4.5p
 let vout = v(outp)-v(outn)
-wrdata startup.dat vout
+let vref = v(xdut.xcore.vref)
+wrdata startup.dat vout vref
 .endc
 .end

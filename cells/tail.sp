@@ -14,9 +14,12 @@ xdvbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40
 xdvcas1 vss vcas vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xdvcas2 vss vcas vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* varactor reference: the pin sits 0.45 v above vcas through rref, then 200 kohm and
-* 10 pf filter it with a corner near 80 khz
-xrf iref vref vss sky130_fd_pr__res_high_po w=0.35 l=199
+* varactor reference: the pin sits 0.45 v above vcas through rref, then 400 kohm and
+* 4.9 pf (two mos capacitors, cgg 2.47 pf each at 1.4 v) filter it with a corner near
+* 80 khz. more capacitance here would raise the noise at 1 mhz, because it grounds the
+* far end of the 3 kohm varactor bias resistors, so their noise reaches the varactors
+* undivided
+xrf iref vref vss sky130_fd_pr__res_high_po w=0.35 l=398
 xdvref1 vss vref vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xdvref2 vss vref vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 

@@ -11,9 +11,10 @@ xccn tankn vcn sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
 xvarp vcp vtune vcp vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
 xvarn vcn vtune vcn vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
 
-* varactor bias, 5 kohm from the reference
-xrvp vcp vref vss sky130_fd_pr__res_high_po w=0.35 l=4.1
-xrvn vcn vref vss sky130_fd_pr__res_high_po w=0.35 l=4.1
+* varactor bias, 3 kohm from the reference. their noise sets most of the bias noise,
+* while they load the tank by about 3% of the inductor's loss
+xrvp vcp vref vss sky130_fd_pr__res_high_po w=0.35 l=2
+xrvn vcn vref vss sky130_fd_pr__res_high_po w=0.35 l=2
 
 * padding to place the top band, 1.24 pf a side
 xcfp tankp vss sky130_fd_pr__cap_mim_m3_1 w=24.75 l=24.75

@@ -20,7 +20,7 @@ checked against the first-cut circuit.
      - A varactor between the tank (at VDD) and VTUNE sees 2.33 V gate to well
        at ff_cold, and its window moves with VDD.
      - The varactors are AC-coupled through 8 pF MIM capacitors and biased
-       from VREF through 5 kOhm. They are connected in inversion mode (source
+       from VREF through 3 kOhm. They are connected in inversion mode (source
        and drain on the coupled node, gate on VTUNE, well on VDD), so C falls
        monotonically with VTUNE and has no minimum to cross.
      - coverage prints vstress_max_v at every corner, and its post script
@@ -91,8 +91,10 @@ checked against the first-cut circuit.
    * - R11
      - low
      - Varactor bias resistors of 20 kOhm add FM noise.
-     - 5 kOhm is used. The model's noise list is pending.
-     - pending (model).
+     - 3 kOhm is used, with VREF filtered by 400 kOhm and 4.9 pF. The bias
+       noise common to both varactors is 1.5 to 2.0 nV/sqrt(Hz) at 1 MHz, an
+       estimate from .noise. The model's noise list is pending.
+     - row bias_noise. The model's noise term is pending (model).
    * - R12
      - low
      - Sampling only the VTUNE ends hides non-monotonic tuning.
@@ -113,13 +115,18 @@ checked against the first-cut circuit.
    * - C1
      - high
      - The varactor reference belongs to no block. If it restarts from 0 V at
-       each wake through a large filter, the frequency is far off at 150 ns.
+       each wake through a large filter, the frequency is far off at 150 ns,
+       and its noise reaches both varactors uncounted.
      - The reference belongs to the tail block. It is made in the IREF path
        (20 uA through a res_high_po above the cascode reference), so it stays
-       biased while EN is low, and is filtered by 200 kOhm and 10 pF. Its noise
-       times the tuning slope goes into the model when the model is built.
-     - row startup and coverage (the reference is settled at EN). The noise
-       term is pending with the model.
+       biased while EN is low, and is filtered by 400 kOhm and 4.9 pF. Traced
+       through the startup bench, VREF holds its level at the EN edge and dips
+       by about 9 mV (HP at tt) while the swing grows, because the varactor
+       nodes take charge through their 3 kOhm resistors.
+     - rows wake_drift (frequency change after start-up) and bias_noise
+       (common-mode bias noise at 1 MHz, an estimate from .noise) of the
+       project's configuration, at every corner. The noise term of the
+       phase-noise model is pending with the model.
    * - C2
      - medium
      - Extracted coverage is judged only at the top frequency, so layout

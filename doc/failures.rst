@@ -108,3 +108,25 @@ reached 1.50 V, the varactors 1.64 V and the buffer followers 1.00 V.
 This is not fixed in the first cut. A gate drive a little below VDD, or an
 on-state plate level a little above VSS, would clear it. It stands in the
 pending list.
+
+VREF filter and bias noise
+--------------------------
+
+The VREF filter was meant to be 200 kOhm and 10 pF, but its two MOS
+capacitors of 320 um2 give 2.47 pF each at 1.4 V (Cgg from an operating
+point), so it held 4.9 pF and its corner was near 160 kHz. This showed when
+VREF was first traced through the startup bench at tt. As the swing grows,
+the varactor nodes take charge through their bias resistors, and VREF fell
+11.7 mV in HP within 20 ns of EN.
+
+Four capacitors (9.9 pF) cut the dip to 8.7 mV, but the crossings run then
+missed row bias_noise at ff_hot_low (3.22 nV/sqrt(Hz)) and ss_passives_low
+(3.02 nV/sqrt(Hz)) against 3 nV/sqrt(Hz). Most of the bias noise at 1 MHz
+comes from the two 5 kOhm bias resistors, and a larger capacitor on VREF
+grounds their far end, so more of it reaches the varactors. With six
+capacitors the noise at tt rose from 2.48 to 3.25 nV/sqrt(Hz).
+
+Fix: bias resistors of 3 kOhm and a VREF filter of 400 kOhm with the two
+original capacitors (4.9 pF), which keeps the 80 kHz corner. The noise at
+1 MHz fell to 1.54 to 2.16 nV/sqrt(Hz) over the sign-off corners and the
+crossings. The resistors load the tank by about 3% of the inductor's loss.

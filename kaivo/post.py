@@ -12,6 +12,8 @@ from kaivo.waveform import WaveformError
 
 EN_EDGE = 2e-9
 FINAL_WINDOW = 30e-9
+WAKE_TIME = 150e-9
+WAKE_WINDOW = 20e-9
 SWITCH_EDGES = (200e-9, 400e-9)
 BANDS = range(8)
 TUNE_POINTS = (0.2, 0.9, 1.6)
@@ -58,6 +60,15 @@ def startup(folder):
     end = t[-1]
     report("t_start_ns", waveform.settling_time(t, vout, EN_EDGE) * 1e9)
     report("swing_mv", waveform.swing(t, vout, np.zeros_like(vout), end - FINAL_WINDOW, end) * 1e3)
+
+    # frequency at the end of the start-up time against the bench's end
+    wake = waveform.frequency(t, vout, EN_EDGE + WAKE_TIME - WAKE_WINDOW, EN_EDGE + WAKE_TIME)
+    late = waveform.frequency(t, vout, end - FINAL_WINDOW, end)
+    report("f_drift_mhz", abs(late - wake) / 1e6)
+
+    vref = column(columns, "vref", "startup.dat")
+    before = mean_over(t, vref, 0.2 * EN_EDGE, 0.9 * EN_EDGE)
+    report("vref_shift_mv", np.max(np.abs(vref[t >= EN_EDGE] - before)) * 1e3)
 
 
 def modeswitch(folder):
@@ -129,7 +140,24 @@ def coverage(folder):
     monotonic(frequencies)
 
 
-BENCHES = {"osc": osc, "startup": startup, "modeswitch": modeswitch, "coverage": coverage}
+def frequency_track(t, v, t_from, step):
+    """Frequency in consecutive windows of one step from t_from to the end."""
+    starts = np.arange(t_from, t[-1] - step + 1e-15, step)
+    return starts + step / 2, np.array([waveform.frequency(t, v, start, start + step) for start in starts])
+
+
+def wake(folder):
+    t, columns = load(folder, "wake.dat")
+    vout = column(columns, "vout", "wake.dat")
+    end = t[-1]
+    at_wake = waveform.frequency(t, vout, EN_EDGE + WAKE_TIME - WAKE_WINDOW, EN_EDGE + WAKE_TIME)
+    _, track = frequency_track(t, vout, EN_EDGE + WAKE_TIME, WAKE_WINDOW)
+    report("f_wake_mhz", at_wake / 1e6)
+    report("f_end_mhz", waveform.frequency(t, vout, end - FINAL_WINDOW, end) / 1e6)
+    report("f_change_peak_mhz", waveform.worst(np.abs(track - at_wake), "max") / 1e6)
+
+
+BENCHES = {"osc": osc, "startup": startup, "modeswitch": modeswitch, "coverage": coverage, "wake": wake}
 
 
 def main(argv=None):

@@ -1,7 +1,12 @@
+from pathlib import Path
+
+import numpy as np
 import pytest
 
-from kaivo.post import monotonic, overlap
+from kaivo.post import monotonic, overlap, startup
 from kaivo.waveform import WaveformError
+
+CASES = Path(__file__).parent / "cases"
 
 # code 0 is the highest band; each row is f at vtune 0.2, 0.9 and 1.6 v
 BANDS = {band: [2300e6 - 80e6 * band, 2350e6 - 80e6 * band, 2400e6 - 80e6 * band] for band in range(8)}
@@ -34,3 +39,40 @@ def test_falling_or_flat_tuning_fails(point):
     bands[5][point] = bands[5][point - 1]
     with pytest.raises(WaveformError, match="band 5"):
         monotonic(bands)
+
+
+# startup figures from a synthetic run: 400 mhz that steps by df at 200 ns, vref that
+# dips by 10 mv at the en edge
+
+def write_startup(folder, df, columns=("vout", "vref")):
+    t = np.arange(0, 260e-9, 0.125e-9)
+    frequency = np.where(t < 200e-9, 400e6, 400e6 + df)
+    phase = 2 * np.pi * np.concatenate(([0], np.cumsum(frequency[:-1] * np.diff(t))))
+    vout = 0.4 * np.sin(phase) * (t > 2e-9)
+    vref = np.where(t < 2e-9, 1.40, 1.39 + 0.002 * (t > 100e-9))
+    data = {"vout": vout, "vref": vref}
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [" time " + " ".join(columns)]
+    lines += [f" {row[0]:.9e} " + " ".join(f"{value:.9e}" for value in row[1:])
+              for row in zip(t, *(data[name] for name in columns))]
+    (folder / "startup.dat").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def figures(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
+
+
+@pytest.mark.parametrize("df", [0.5e6, -0.5e6])
+def test_startup_drift_either_way(capsys, df):
+    startup(write_startup(CASES / "startup" / f"df_{df:+.0f}", df))
+    printed = figures(capsys.readouterr().out)
+    assert printed["f_drift_mhz"] == pytest.approx(0.5, abs=0.01)
+    assert printed["vref_shift_mv"] == pytest.approx(10, abs=0.01)
+    assert printed["swing_mv"] == pytest.approx(400, rel=0.02)
+
+
+def test_startup_without_vref_fails():
+    folder = write_startup(CASES / "startup" / "no_vref", 0, columns=("vout",))
+    with pytest.raises(WaveformError, match="no column vref"):
+        startup(folder)

@@ -42,24 +42,35 @@ row waits for its layout. The verdict of that run is SIGNOFF OPEN.
 
 | Row | Limit | Figure at tt | Worst over corners | Source | Status |
 |---|---|---|---|---|---|
-| function_tt | at least 1700 and at most 2200 MHz | 1857 (tt hp=1) | 1857 (tt hp=1) | schematic, bench osc | met |
-| function | at least 1700 and at most 2200 MHz | 1857 (tt hp=1) | 1726 (ss_hot hp=1) | schematic, bench osc | met |
-| coverage_bottom | at most 1700 MHz | 1545 (tt hp=1) | 1675 (ff_cold hp=1) | schematic, bench coverage | met |
-| coverage_top | at least 2200 MHz | 2376 (tt hp=0) | 2262 (ss_hot hp=0) | schematic, bench coverage | met |
-| band_overlap | at least 20 MHz | 75.83 (tt hp=1) | 44.59 (ff_cold hp=0) | schematic, bench coverage | met |
-| startup | at most 150 ns | 32.19 (tt hp=1) | 88.25 (ss_cold hp=0) | schematic, bench startup | met |
-| mode_switch | at most 150 ns | 44.27 (tt) | 84.69 (ss_cold) | schematic, bench modeswitch | met |
-| swing_high | at least 200 mV | 466.3 (tt hp=1) | 424.9 (ss_cold hp=1) | schematic, bench coverage | met |
-| swing_low | at least 150 mV | 209.3 (tt hp=0) | 166.8 (ss_cold hp=0) | schematic, bench coverage | met |
-| swing_low_mismatch | at least 150 mV | 220.8 (tt hp=0 sample 9) | 220.8 (tt hp=0 sample 9) | schematic, bench startup | met |
-| current_high | at most 10 mA | 6.594 (tt hp=1) | 6.594 (tt hp=1) | schematic, bench coverage | met |
-| current_low | at most 3.5 mA | 3.075 (tt hp=0) | 3.075 (tt hp=0) | schematic, bench coverage | met |
+| function_tt | at least 1700 and at most 2200 MHz | 1858 (tt hp=1) | 1858 (tt hp=1) | schematic, bench osc | met |
+| function | at least 1700 and at most 2200 MHz | 1858 (tt hp=1) | 1726 (ss_hot hp=1) | schematic, bench osc | met |
+| coverage_bottom | at most 1700 MHz | 1544 (tt hp=1) | 1675 (ff_cold hp=1) | schematic, bench coverage | met |
+| coverage_top | at least 2200 MHz | 2375 (tt hp=0) | 2261 (ss_hot hp=0) | schematic, bench coverage | met |
+| band_overlap | at least 20 MHz | 76.01 (tt hp=1) | 44.38 (ff_cold hp=0) | schematic, bench coverage | met |
+| startup | at most 150 ns | 32.01 (tt hp=1) | 89.51 (ss_cold hp=0) | schematic, bench startup | met |
+| mode_switch | at most 150 ns | 44.67 (tt) | 85.33 (ss_cold) | schematic, bench modeswitch | met |
+| swing_high | at least 200 mV | 463.4 (tt hp=1) | 420.7 (ss_cold hp=1) | schematic, bench coverage | met |
+| swing_low | at least 150 mV | 204.7 (tt hp=0) | 163.0 (ss_cold hp=0) | schematic, bench coverage | met |
+| swing_low_mismatch | at least 150 mV | 216.7 (tt hp=0 sample 9) | 216.7 (tt hp=0 sample 9) | schematic, bench startup | met |
+| current_high | at most 10 mA | 6.599 (tt hp=1) | 6.599 (tt hp=1) | schematic, bench coverage | met |
+| current_low | at most 3.5 mA | 3.074 (tt hp=0) | 3.074 (tt hp=0) | schematic, bench coverage | met |
 | pn_high | at most -110 dBc/Hz | not built | not built | model | pending (model not built) |
 | pn_low | at most -100 dBc/Hz | not built | not built | model | pending (model not built) |
 | pn_high_stretch | at most -116 dBc/Hz | not built | not built | model | stretch, pending (model not built) |
 | pn_range_stretch | at least 12 dB | not built | not built | model | stretch, pending (model not built) |
 | model_amplitude | at most 15 % | not built | not built | model | pending (model not built) |
 | core_top (drawn core) | at least 2200 MHz | not built | not built | extracted layout, bench core_top | pending (vco_core not drawn) |
+
+The project's configuration adds two rows of its own for the varactor bias.
+wake_drift is the change of frequency from 130-150 ns after EN to the end of
+the startup bench, held to a tenth of the band overlap. bias_noise is the
+bias noise common to both varactors at 1 MHz, an estimate from .noise, held
+to 3 nV/sqrt(Hz) (-116 dBc/Hz at 750 MHz/V).
+
+| Row | Limit | Figure at tt | Worst over corners | Source | Status |
+|---|---|---|---|---|---|
+| wake_drift | at most 2 MHz | 0.509 (tt hp=1) | 1.564 (ss_cold hp=1) | schematic, bench startup | met |
+| bias_noise | at most 3 nV/sqrt(Hz) | 1.851 (tt) | 1.959 (ff_cold) | schematic, bench vbias_noise | met |
 
 ## Use
 
@@ -80,10 +91,11 @@ whole on every configuration in signoff/):
 `make sim BENCH=coverage CORNER=ss_hot` runs one bench at one corner,
 `make tables` regenerates the gm/ID and varactor tables, `make
 startup-check` reruns the start-up bench with a tighter solver tolerance,
-`make crossings` runs the osc and startup benches at corner crossings
-outside the sign-off set, and `make plots` redraws the datasheet plots from
-the last sign-off run. The last three record their results in doc/.
-`.ci/run` does all of this from a clean clone.
+`make crossings` runs every bench at corner crossings outside the sign-off
+set, `make wake` records the frequency over 4 us after EN, and `make plots`
+redraws the datasheet plots from the last sign-off run. The last four
+record their results in doc/ and are not part of CI. `.ci/run` installs the
+tools, builds the tables and runs `make check` from a clean clone.
 
 ## Layout of the repository
 
@@ -94,5 +106,5 @@ the last sign-off run. The last three record their results in doc/.
 | kaivo/ | frequency, swing and settling extraction, and each bench's post script |
 | sizing/ | gm/ID and varactor sweeps, with their generated tables |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review, design failures, start-up check |
+| doc/ | datasheet, design review, design failures, and the records of the start-up check, the corner crossings and the frequency after wake |
 | tests/ | pytest tests of the extraction module and their cases |
