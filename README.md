@@ -38,7 +38,8 @@ tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1
 -40 C), with the kit's res and cap corners, in both modes where the row asks. The
 seeds are fixed, so a rerun reproduces these figures, and build/signoff/kaivo/spec/values.csv
 holds every value of the run. Phase noise waits for the model, and the drawn core's
-row waits for its layout. The verdict of that run is SIGNOFF OPEN.
+row waits for its layout. The figures are those of `.ci/run` on a clean clone of
+commit fbb62a4 on 2026-12-24 (729 s on 8 cores), whose verdict is SIGNOFF OPEN.
 
 | Row | Limit | Figure at tt | Worst over corners | Source | Status |
 |---|---|---|---|---|---|
