@@ -40,6 +40,11 @@ def mean_over(t, v, t_from, t_to):
     return float(np.trapezoid(v[window], t[window]) / (t[window][-1] - t[window][0]))
 
 
+def frequency_at_wake(t, v):
+    """Frequency over the window that ends at the end of the start-up time."""
+    return waveform.frequency(t, v, EN_EDGE + WAKE_TIME - WAKE_WINDOW, EN_EDGE + WAKE_TIME)
+
+
 def osc(folder):
     t, columns = load(folder, "osc.dat")
     vout = column(columns, "vout", "osc.dat")
@@ -62,7 +67,7 @@ def startup(folder):
     report("swing_mv", waveform.swing(t, vout, np.zeros_like(vout), end - FINAL_WINDOW, end) * 1e3)
 
     # frequency at the end of the start-up time against the bench's end
-    wake = waveform.frequency(t, vout, EN_EDGE + WAKE_TIME - WAKE_WINDOW, EN_EDGE + WAKE_TIME)
+    wake = frequency_at_wake(t, vout)
     late = waveform.frequency(t, vout, end - FINAL_WINDOW, end)
     report("f_drift_mhz", abs(late - wake) / 1e6)
 
@@ -150,7 +155,7 @@ def wake(folder):
     t, columns = load(folder, "wake.dat")
     vout = column(columns, "vout", "wake.dat")
     end = t[-1]
-    at_wake = waveform.frequency(t, vout, EN_EDGE + WAKE_TIME - WAKE_WINDOW, EN_EDGE + WAKE_TIME)
+    at_wake = frequency_at_wake(t, vout)
     _, track = frequency_track(t, vout, EN_EDGE + WAKE_TIME, WAKE_WINDOW)
     report("f_wake_mhz", at_wake / 1e6)
     report("f_end_mhz", waveform.frequency(t, vout, end - FINAL_WINDOW, end) / 1e6)

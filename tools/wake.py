@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from kaivo import waveform  # noqa: E402
-from kaivo.post import EN_EDGE, WAKE_TIME, WAKE_WINDOW, frequency_track  # noqa: E402
+from kaivo.post import EN_EDGE, WAKE_TIME, frequency_at_wake, frequency_track  # noqa: E402
 
 CONFIG = "tools/wake.toml"
 STEP = 50e-9
@@ -35,7 +35,7 @@ def main():
 
     t, columns = waveform.read_wrdata(found[0])
     vout, vref = columns["vout"], columns["vref"]
-    at_wake = waveform.frequency(t, vout, EN_EDGE + WAKE_TIME - WAKE_WINDOW, EN_EDGE + WAKE_TIME)
+    at_wake = frequency_at_wake(t, vout)
     times, track = frequency_track(t, vout, EN_EDGE + WAKE_TIME, STEP)
     before = float(vref[t < EN_EDGE].mean())
 
