@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= osc
 CORNER ?= tt
 
-.PHONY: all vco sim test check tables signoff startup-check crossings wake plots clean
+.PHONY: all vco sim test check tables signoff startup-check crossings settling plots clean
 
 all: tables check
 
@@ -42,5 +42,5 @@ clean:
 crossings:
 	$(PYTHON) tools/crossings.py --record doc/crossings.rst
 
-wake:
-	$(PYTHON) tools/wake.py --record doc/wake.rst --plot doc/plots/wake_tt.png
+settling:
+	$(PYTHON) tools/settling.py --record doc/settling.rst --plot doc/plots/settling_tt.png

@@ -6,16 +6,31 @@ kaivo coverage: every band at vtune 0.2, 0.9 and 1.6 v
 .include $ROOT/cells/vco_core.sp
 .param hp=1 band=0 vtune=0.2 ten=0.5n
 
+* threshold of one pair finger against its body bias, from its own sources, for the
+* triode margin at the drain end
+vths ths 0 0
+vthg thg ths 0.8
+vthd thd ths 0.05
+xthprobe thd thg ths 0 sky130_fd_pr__nfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 .control
 set wr_singlescale
 set wr_vecnames
 let stress = 0
+
+save @m.xthprobe.msky130_fd_pr__nfet_01v8[vth]
+dc vths 0 2.4 0.05
+let vth = @m.xthprobe.msky130_fd_pr__nfet_01v8[vth]
+wrdata coverage_vth.dat vth
+destroy all
+
 save v(outp) v(outn) v(tankp) v(tankn) i(vdd) v(vtune) v(vdd)
 save v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.tail) v(xdut.xcore.vcp) v(xdut.xcore.vcn)
 save v(xdut.xcore.xtank.p0p) v(xdut.xcore.xtank.p0n) v(xdut.xcore.xtank.sw0)
 save v(xdut.xcore.xtank.p1p) v(xdut.xcore.xtank.p1n) v(xdut.xcore.xtank.sw1)
 save v(xdut.xcore.xtank.p2p) v(xdut.xcore.xtank.p2n) v(xdut.xcore.xtank.sw2)
 save v(xdut.xbuf.source_p) v(xdut.xbuf.source_n)
+save v(xdut.xcore.xtail.mlb) v(xdut.xcore.xtail.mhb)
 foreach code 0 1 2 3 4 5 6 7
   foreach tune 0.2 0.9 1.6
     alterparam band = $code
@@ -25,7 +40,13 @@ foreach code 0 1 2 3 4 5 6 7
     let vout = v(outp)-v(outn)
     let vtank = v(tankp)-v(tankn)
     let idd = -i(vdd)
-    wrdata coverage_b{$code}_v{$tune}.dat vout vtank idd
+    let vtp = v(tankp)
+    let vtn = v(tankn)
+    let vgp = v(xdut.xcore.gp)
+    let vgn = v(xdut.xcore.gn)
+    let vmlp = v(xdut.xcore.xtail.mlb)
+    let vmhp = v(xdut.xcore.xtail.mhb)
+    wrdata coverage_b{$code}_v{$tune}.dat vout vtank idd vtp vtn vgp vgn vmlp vmhp
 
     * gate-source, gate-drain and channel-less gate-body peaks
     let peaks = vector(16)

@@ -59,6 +59,15 @@ def osc(folder):
     report("vds_divider_tail_v", waveform.worst(tail[t >= end - FINAL_WINDOW], "min"))
 
 
+def core_top(folder):
+    t, columns = load(folder, "core_top.dat")
+    end = t[-1]
+    vtank = column(columns, "vtank", "core_top.dat")
+    vout = column(columns, "vout", "core_top.dat")
+    report("f_mhz", waveform.frequency(t, vtank, end - FINAL_WINDOW, end) / 1e6)
+    report("swing_mv", waveform.swing(t, vout, np.zeros_like(vout), end - FINAL_WINDOW, end) * 1e3)
+
+
 def startup(folder):
     t, columns = load(folder, "startup.dat")
     vout = column(columns, "vout", "startup.dat")
@@ -94,17 +103,41 @@ def largest_peak(t, v, t_from, t_to):
     return waveform.worst([positive.max(), negative.max()], "max")
 
 
-def coverage_point(folder, band, tune):
+def threshold_table(folder):
+    """Threshold of a pair finger against the voltage of its source end over the body."""
+    body_bias, columns = waveform.read_wrdata(Path(folder) / "coverage_vth.dat", min_samples=8)
+    return body_bias, column(columns, "vth", "coverage_vth.dat")
+
+
+def triode_margin(threshold, vgate, vdrain):
+    """Least of Vth - Vgd at the drain end over the run, Vth taken at the drain's body bias."""
+    body_bias, vth = threshold
+    if np.any(vdrain < body_bias[0]):
+        raise WaveformError(f"drain voltage falls below the threshold table's {body_bias[0]:.2f} V")
+
+    # above the table the gate sits far below the drain, so its last value serves
+    return float(np.min(np.interp(vdrain, body_bias, vth) - (vgate - vdrain)))
+
+
+def coverage_point(folder, band, tune, threshold, hp):
     name = f"coverage_b{band}_v{tune:.1f}.dat"
     t, columns = load(folder, name)
     vout = column(columns, "vout", name)
     vtank = column(columns, "vtank", name)
     start, end = t[0], t[-1]
+    sides = [("vgp", "vtp"), ("vgn", "vtn")]
+    margin = min(triode_margin(threshold, column(columns, gate, name), column(columns, drain, name))
+                 for gate, drain in sides)
+
+    # the hp leg's mirror carries no current in lp, so its drain sits at vss there
+    drains = ["vmlp", "vmhp"] if hp else ["vmlp"]
     return {
         "f": waveform.frequency(t, vtank, start, end),
         "swing": waveform.swing(t, vout, np.zeros_like(vout), start, end),
         "tank": largest_peak(t, vtank, start, end),
         "idd": mean_over(t, column(columns, "idd", name), start, end),
+        "margin": margin,
+        "mirror": min(float(np.min(column(columns, drain, name))) for drain in drains),
     }
 
 
@@ -127,13 +160,28 @@ def monotonic(frequencies):
                                 f"{', '.join(str(v) for v in TUNE_POINTS)} V)")
 
 
+def mode():
+    """The bench's hp parameter, which signoff passes to post scripts."""
+    value = os.environ.get("SIGNOFF_HP")
+    if value is None:
+        raise WaveformError("SIGNOFF_HP is not set, so the mode of the run is unknown")
+    try:
+        return bool(round(float(value)))
+    except ValueError:
+        raise WaveformError(f"SIGNOFF_HP is '{value}', not a number") from None
+
+
 def coverage(folder):
-    points = {(band, tune): coverage_point(folder, band, tune) for band in BANDS for tune in TUNE_POINTS}
+    threshold = threshold_table(folder)
+    hp = mode()
+    points = {(band, tune): coverage_point(folder, band, tune, threshold, hp)
+              for band in BANDS for tune in TUNE_POINTS}
     frequencies = {band: [points[band, tune]["f"] for tune in TUNE_POINTS] for band in BANDS}
     for (band, tune), point in sorted(points.items()):
         print(f"band {band} vtune {tune:.1f}: {point['f'] / 1e6:.1f} MHz, "
               f"{point['swing'] * 1e3:.0f} mV out, {point['tank'] * 1e3:.0f} mV tank, "
-              f"{point['idd'] * 1e3:.2f} mA")
+              f"{point['idd'] * 1e3:.2f} mA, triode margin {point['margin'] * 1e3:.0f} mV, "
+              f"mirror drain {point['mirror'] * 1e3:.0f} mV")
 
     every = list(points.values())
     report("f_low_mhz", waveform.worst([p["f"] for p in every], "min") / 1e6)
@@ -142,27 +190,13 @@ def coverage(folder):
     report("swing_mv", waveform.worst([p["swing"] for p in every], "min") * 1e3)
     report("swing_max_mv", waveform.worst([p["tank"] for p in every], "max") * 1e3)
     report("idd_ma", waveform.worst([p["idd"] for p in every], "max") * 1e3)
+    report("triode_margin_v", waveform.worst([p["margin"] for p in every], "min"))
+    report("mirror_drain_v", waveform.worst([p["mirror"] for p in every], "min"))
     monotonic(frequencies)
 
 
-def frequency_track(t, v, t_from, step):
-    """Frequency in consecutive windows of one step from t_from to the end."""
-    starts = np.arange(t_from, t[-1] - step + 1e-15, step)
-    return starts + step / 2, np.array([waveform.frequency(t, v, start, start + step) for start in starts])
-
-
-def wake(folder):
-    t, columns = load(folder, "wake.dat")
-    vout = column(columns, "vout", "wake.dat")
-    end = t[-1]
-    at_wake = frequency_at_wake(t, vout)
-    _, track = frequency_track(t, vout, EN_EDGE + WAKE_TIME, WAKE_WINDOW)
-    report("f_wake_mhz", at_wake / 1e6)
-    report("f_end_mhz", waveform.frequency(t, vout, end - FINAL_WINDOW, end) / 1e6)
-    report("f_change_peak_mhz", waveform.worst(np.abs(track - at_wake), "max") / 1e6)
-
-
-BENCHES = {"osc": osc, "startup": startup, "modeswitch": modeswitch, "coverage": coverage, "wake": wake}
+BENCHES = {"osc": osc, "startup": startup, "modeswitch": modeswitch, "coverage": coverage,
+           "core_top": core_top}
 
 
 def main(argv=None):

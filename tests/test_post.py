@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kaivo.post import monotonic, overlap, startup
+from kaivo.post import mode, monotonic, overlap, startup, triode_margin
 from kaivo.waveform import WaveformError
 
 CASES = Path(__file__).parent / "cases"
@@ -76,3 +76,44 @@ def test_startup_without_vref_fails():
     folder = write_startup(CASES / "startup" / "no_vref", 0, columns=("vout",))
     with pytest.raises(WaveformError, match="no column vref"):
         startup(folder)
+
+
+# triode margin: a threshold that rises 0.1 v per volt of body bias from 0.5 v
+
+THRESHOLD = (np.linspace(0, 1.8, 37), 0.5 + 0.1 * np.linspace(0, 1.8, 37))
+
+
+def test_triode_margin_at_the_drain_minimum():
+    t = np.linspace(0, 10e-9, 2001)
+    drain = 1.8 - 0.5 * np.sin(2 * np.pi * 1e9 * t)
+    gate = 1.3 + 0.3 * np.sin(2 * np.pi * 1e9 * t)
+
+    # worst where the drain is at 1.3 v and the gate at 1.6 v: 0.63 - 0.3
+    assert triode_margin(THRESHOLD, gate, drain) == pytest.approx(0.33, abs=1e-3)
+
+
+def test_triode_margin_goes_negative_in_triode():
+    drain = np.array([1.0, 1.0])
+    gate = np.array([1.5, 1.7])
+    assert triode_margin(THRESHOLD, gate, drain) == pytest.approx(0.6 - 0.7)
+
+
+def test_drain_below_the_threshold_table_fails():
+    with pytest.raises(WaveformError, match="threshold table"):
+        triode_margin(THRESHOLD, np.array([1.0]), np.array([-0.1]))
+
+
+@pytest.mark.parametrize("value, expected", [("1.0", True), ("0", False), ("1", True)])
+def test_mode_from_the_environment(monkeypatch, value, expected):
+    monkeypatch.setenv("SIGNOFF_HP", value)
+    assert mode() is expected
+
+
+@pytest.mark.parametrize("value", [None, "high"])
+def test_unknown_mode_fails(monkeypatch, value):
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_HP", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_HP", value)
+    with pytest.raises(WaveformError, match="SIGNOFF_HP"):
+        mode()

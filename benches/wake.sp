@@ -1,18 +1,0 @@
-kaivo wake: 4 us from the en edge, hp, band 7 at vtune 0.2 v, for the frequency after wake
-
-.include $ROOT/benches/fixture.sp
-.include $ROOT/benches/divider_load.sp
-.include $ROOT/cells/kaivo_vco.sp
-.include $ROOT/cells/vco_core.sp
-.param hp=1 band=7 vtune=0.2
-
-.control
-set wr_singlescale
-set wr_vecnames
-save v(outp) v(outn) v(xdut.xcore.vref)
-tran 4.5p 4u 0 4.5p
-let vout = v(outp)-v(outn)
-let vref = v(xdut.xcore.vref)
-wrdata wake.dat vout vref
-.endc
-.end
