@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= osc
 CORNER ?= tt
 
-.PHONY: all vco sim test check tables signoff startup-check crossings settling plots clean
+.PHONY: all vco sim test check tables signoff startup-check crossings settling pushing plots clean
 
 all: tables check
 
@@ -44,3 +44,6 @@ crossings:
 
 settling:
 	$(PYTHON) tools/settling.py --record doc/settling.rst --plot doc/plots/settling_tt.png
+
+pushing:
+	$(PYTHON) tools/pushing.py --record doc/pushing.rst

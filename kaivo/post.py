@@ -68,6 +68,13 @@ def core_top(folder):
     report("swing_mv", waveform.swing(t, vout, np.zeros_like(vout), end - FINAL_WINDOW, end) * 1e3)
 
 
+def pushing(folder):
+    t, columns = load(folder, "pushing.dat")
+    end = t[-1]
+    report("f_mhz", waveform.frequency(t, column(columns, "vtank", "pushing.dat"), end - FINAL_WINDOW, end) / 1e6)
+    report("itail_ma", mean_over(t, column(columns, "itail", "pushing.dat"), end - FINAL_WINDOW, end) * 1e3)
+
+
 def startup(folder):
     t, columns = load(folder, "startup.dat")
     vout = column(columns, "vout", "startup.dat")
@@ -196,7 +203,7 @@ def coverage(folder):
 
 
 BENCHES = {"osc": osc, "startup": startup, "modeswitch": modeswitch, "coverage": coverage,
-           "core_top": core_top}
+           "core_top": core_top, "pushing": pushing}
 
 
 def main(argv=None):
