@@ -1,0 +1,560 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import pathlib
+
+import gdstk
+
+# device sizes, um
+SIZE = {
+    "pair": dict(w=10.0, l=0.25, m=30),
+    "cb": 38.58,
+    "ca": 18.15,
+    "rb": dict(l=7.1, segments=1),
+    "fast_charge": dict(w=8.0, l=0.15),
+    "coupling": 63.1,
+    "padding": 24.75,
+    "bank_unit": 15.34,
+    "bank_switch": dict(w=10.0, l=0.15, m=(6, 12, 24)),
+    "bank_resistor": dict(l=39.0, segments=4),
+    "bias_resistor": dict(l=2.0, segments=1),
+    "varactor": dict(w=10.0, l=0.5, m=40),
+    "inv": dict(wp=1.68, wn=0.84, l=0.15),
+    "nand": dict(wp=1.68, wn=1.68, l=0.15),
+    "mirror": dict(w=11.0, l=0.5),
+    "cascode": dict(w=9.24, l=0.15),
+    "filter": dict(l=398.0, segments=20),
+    "mos_cap": dict(w=40.0, l=8.0),
+}
+
+GRID = 0.005
+
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "rpoly": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+    "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
+    "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
+}
+TEXT = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+
+METALS = ["li", "m1", "m2", "m3", "m4"]
+
+# cut between a metal and the one above: layer, size, space, enclosure kept on both metals
+CUT = {
+    "li": ("mcon", 0.17, 0.19, 0.06),
+    "m1": ("via1", 0.15, 0.17, 0.09),
+    "m2": ("via2", 0.20, 0.20, 0.09),
+    "m3": ("via3", 0.20, 0.20, 0.10),
+}
+
+# mos row
+SD = 0.29
+ENDCAP = 0.13
+BAR_GAP = 0.25
+BAR = 0.33
+LANE = 0.8
+
+# tap, implant and well margins
+TAP = 0.41
+IMPLANT = 0.125
+WELL = 0.2
+
+# mim
+MIM_PLATE = 0.14
+MIM_VIA_INSET = 0.3
+MIM_STRAP = 3.0
+
+# res_high_po
+RES_W = 0.35
+RES_HEAD = 2.08
+RES_SLOT = 2.0
+RES_PITCH = 2.2
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Block:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 > x0 and y1 > y0:
+            layer_number, datatype = LAYER[layer]
+            self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer_number,
+                                          datatype=datatype))
+        return (x0, y0, x1, y1)
+
+    def label(self, text, metal, x, y):
+        layer_number, texttype = TEXT[metal]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer_number,
+                                  texttype=texttype))
+
+    def cuts(self, layer, size, space, x0, y0, x1, y1):
+        pitch = size + space
+        nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+        ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+        sx = snap((x0 + x1 - (nx - 1) * pitch - size) / 2)
+        sy = snap((y0 + y1 - (ny - 1) * pitch - size) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                x = sx + i * pitch
+                y = sy + j * pitch
+                self.rect(layer, x, y, x + size, y + size)
+
+    def stack(self, x0, y0, x1, y1, low, high):
+        """metal on every level from low to high over the rectangle, with cut arrays"""
+        levels = METALS[METALS.index(low):METALS.index(high) + 1]
+        for metal in levels:
+            self.rect(metal, x0, y0, x1, y1)
+        for metal in levels[:-1]:
+            layer, size, space, margin = CUT[metal]
+            self.cuts(layer, size, space, x0 + margin, y0 + margin, x1 - margin, y1 - margin)
+
+    def place(self, other, x=0.0, y=0.0, mirror=False):
+        self.cell.add(gdstk.Reference(other.cell, (snap(x), snap(y)), x_reflection=False,
+                                      rotation=math.pi if mirror else 0))
+
+
+def licon_column(b, x, y0, y1):
+    """licons of 0.17 at pitch 0.34 centred between y0 and y1, returns the first and last"""
+    n = max(1, int((y1 - y0 - 0.17) / 0.34 + 1e-6) + 1)
+    start = snap((y0 + y1 - (n - 1) * 0.34 - 0.17) / 2)
+    for i in range(n):
+        b.rect("licon", x - 0.085, start + i * 0.34, x + 0.085, start + i * 0.34 + 0.17)
+    return start, start + (n - 1) * 0.34 + 0.17
+
+
+def mcon_column(b, x, y0, y1):
+    n = max(1, int((y1 - y0 - 0.17) / 0.36 + 1e-6) + 1)
+    start = snap((y0 + y1 - (n - 1) * 0.36 - 0.17) / 2)
+    for i in range(n):
+        b.rect("mcon", x - 0.085, start + i * 0.36, x + 0.085, start + i * 0.36 + 0.17)
+    return start, start + (n - 1) * 0.36 + 0.17
+
+
+def mcon_row(b, y, x0, x1):
+    n = max(1, int((x1 - x0 - 0.17) / 0.36 + 1e-6) + 1)
+    start = snap((x0 + x1 - (n - 1) * 0.36 - 0.17) / 2)
+    for i in range(n):
+        b.rect("mcon", start + i * 0.36, y - 0.085, start + i * 0.36 + 0.17, y + 0.085)
+    return start, start + (n - 1) * 0.36 + 0.17
+
+
+def mos_row(b, x0, y0, w, l, gates, pmos=False):
+    """one row of fingers with shared diffusion columns
+
+    gates holds (net, side, lane) for every finger, side "t" or "b". Neighbouring fingers
+    of one net and side share a poly bar. Lane k lifts the bar's met1 pad by k lanes.
+    Returns the column centres, the column met1 strips and the bar pads.
+    """
+    nf = len(gates)
+    pitch = l + SD
+    length = nf * pitch + SD
+    b.rect("diff", x0, y0, x0 + length, y0 + w)
+    b.rect("psdm" if pmos else "nsdm", x0 - IMPLANT, y0 - IMPLANT,
+           x0 + length + IMPLANT, y0 + w + IMPLANT)
+
+    # source and drain columns
+    columns = []
+    strips = []
+    for i in range(nf + 1):
+        x = snap(x0 + i * pitch + SD / 2)
+        first, last = licon_column(b, x, y0 + 0.06, y0 + w - 0.06)
+        b.rect("li", x - 0.085, first - 0.08, x + 0.085, last + 0.08)
+        low, high = mcon_column(b, x, first - 0.06, last + 0.06)
+        strips.append(b.rect("m1", x - 0.13, low - 0.06, x + 0.13, high + 0.06))
+        columns.append(x)
+
+    # gates
+    groups = []
+    for i, gate in enumerate(gates):
+        gx = x0 + SD + i * pitch
+        bottom = y0 - BAR_GAP if gate[1] == "b" else y0 - ENDCAP
+        top = y0 + w + BAR_GAP if gate[1] == "t" else y0 + w + ENDCAP
+        b.rect("poly", gx, bottom, gx + l, top)
+        if groups and groups[-1]["gate"] == gate and groups[-1]["last"] == i - 1:
+            groups[-1]["last"] = i
+            groups[-1]["x1"] = gx + l
+        else:
+            groups.append(dict(gate=gate, first=i, last=i, x0=gx, x1=gx + l))
+
+    # gate bars, one npc strip a side
+    pads = []
+    npc = {}
+    for group in groups:
+        net, side, lane = group["gate"]
+        x_left, x_right = group["x0"], group["x1"]
+        if x_right - x_left < 0.27:
+            middle = (x_left + x_right) / 2
+            x_left, x_right = middle - 0.135, middle + 0.135
+        if side == "t":
+            bar_low = y0 + w + BAR_GAP
+        else:
+            bar_low = y0 - BAR_GAP - BAR
+        b.rect("poly", x_left, bar_low, x_right, bar_low + BAR)
+        centre = snap(bar_low + BAR / 2)
+        n = max(1, int((x_right - x_left - 0.1 - 0.17) / 0.34 + 1e-6) + 1)
+        start = snap((x_left + x_right - (n - 1) * 0.34 - 0.17) / 2)
+        for i in range(n):
+            b.rect("licon", start + i * 0.34, centre - 0.085, start + i * 0.34 + 0.17,
+                   centre + 0.085)
+        end = start + (n - 1) * 0.34 + 0.17
+        b.rect("li", start - 0.08, centre - 0.115, end + 0.08, centre + 0.115)
+        low, high = mcon_row(b, centre, start - 0.08, end + 0.08)
+        pad_left = min(low - 0.06, (low + high) / 2 - 0.165)
+        pad_right = max(high + 0.06, (low + high) / 2 + 0.165)
+        shift = lane * LANE * (1 if side == "t" else -1)
+        pad = b.rect("m1", pad_left, centre - 0.165 + min(shift, 0),
+                     pad_right, centre + 0.165 + max(shift, 0))
+        pads.append(dict(net=net, side=side, lane=lane, rect=pad,
+                         via_y=snap(centre + shift)))
+        box = npc.setdefault(side, [start, centre, end, centre])
+        box[0] = min(box[0], start)
+        box[2] = max(box[2], end)
+    for side, (x_left, centre, x_right, _) in npc.items():
+        b.rect("npc", x_left - 0.1, centre - 0.185, x_right + 0.1, centre + 0.185)
+
+    return dict(columns=columns, strips=strips, pads=pads, length=snap(length),
+                x0=x0, y0=y0, w=w)
+
+
+def lane_y(row, side, lane):
+    """centre of the met2 gate line of a lane"""
+    w, y0 = row["w"], row["y0"]
+    centre = y0 + w + BAR_GAP + BAR / 2 if side == "t" else y0 - BAR_GAP - BAR / 2
+    return snap(centre + lane * LANE * (1 if side == "t" else -1))
+
+
+def gate_line(b, row, net, side, lane, x_from, x_to, width=0.4):
+    """met2 line over the pads of one gate net, with a via1 on each pad"""
+    y = lane_y(row, side, lane)
+    b.rect("m2", x_from, y - width / 2, x_to, y + width / 2)
+    for pad in row["pads"]:
+        if pad["net"] == net and pad["side"] == side and pad["lane"] == lane:
+            x_left, _, x_right, _ = pad["rect"]
+            b.cuts("via1", 0.15, 0.17, x_left + 0.09, y - 0.075, x_right - 0.09, y + 0.075)
+    return y
+
+
+def column_bus(b, row, indices, y_low, y_high, x_from, x_to):
+    """met2 bus across the row, with via1 arrays on the chosen columns"""
+    b.rect("m2", x_from, y_low, x_to, y_high)
+    for i in indices:
+        x = row["columns"][i]
+        _, strip_low, _, strip_high = row["strips"][i]
+        low, high = max(y_low, strip_low), min(y_high, strip_high)
+        if high - low > 0.35:
+            b.cuts("via1", 0.15, 0.17, x - 0.075, low + 0.09, x + 0.075, high - 0.09)
+
+
+def tap_ring(b, x0, y0, x1, y1, ntap=False):
+    """tap ring outside the opening, with li1 and met1 over it"""
+    t = TAP
+    sides = [
+        (x0 - t, y0 - t, x1 + t, y0),
+        (x0 - t, y1, x1 + t, y1 + t),
+        (x0 - t, y0, x0, y1),
+        (x1, y0, x1 + t, y1),
+    ]
+    for sx0, sy0, sx1, sy1 in sides:
+        b.rect("tap", sx0, sy0, sx1, sy1)
+        b.rect("li", sx0, sy0, sx1, sy1)
+        b.rect("m1", sx0, sy0, sx1, sy1)
+    implant = "nsdm" if ntap else "psdm"
+    b.rect(implant, x0 - t - IMPLANT, y0 - t - IMPLANT, x1 + t + IMPLANT, y0 + IMPLANT)
+    b.rect(implant, x0 - t - IMPLANT, y1 - IMPLANT, x1 + t + IMPLANT, y1 + t + IMPLANT)
+    b.rect(implant, x0 - t - IMPLANT, y0 - t - IMPLANT, x0 + IMPLANT, y1 + t + IMPLANT)
+    b.rect(implant, x1 - IMPLANT, y0 - t - IMPLANT, x1 + t + IMPLANT, y1 + t + IMPLANT)
+
+    # contacts, the corners belong to the horizontal sides
+    for y in (y0 - t / 2, y1 + t / 2):
+        n = int((x1 - x0 + 2 * t - 0.24 - 0.17) / 0.34) + 1
+        start = snap((x0 + x1 - (n - 1) * 0.34 - 0.17) / 2)
+        for i in range(n):
+            b.rect("licon", start + i * 0.34, y - 0.085, start + i * 0.34 + 0.17, y + 0.085)
+        mcon_row(b, y, x0 - t + 0.06, x1 + t - 0.06)
+    for x in (x0 - t / 2, x1 + t / 2):
+        licon_column(b, x, y0 + 0.1, y1 - 0.1)
+        mcon_column(b, x, y0 + 0.12, y1 - 0.12)
+    if ntap:
+        b.rect("nwell", x0 - t - WELL, y0 - t - WELL, x1 + t + WELL, y1 + t + WELL)
+    return (snap(x0 - t), snap(y0 - t), snap(x1 + t), snap(y1 + t))
+
+
+def mim(b, x0, y0, w, l, straps="v", pitch=MIM_STRAP, join="b", join_width=1.0,
+        join_gap=0.5):
+    """cap_mim_m3_1 with via3 columns under met4 straps and one met4 bar joining them
+
+    Straps rather than a plate, because met4 over the bottom plate adds capacitance.
+    The bar sits outside the met3 plate on the side named by join.
+    """
+    capm = b.rect("capm", x0, y0, x0 + w, y0 + l)
+    plate = b.rect("m3", x0 - MIM_PLATE, y0 - MIM_PLATE, x0 + w + MIM_PLATE, y0 + l + MIM_PLATE)
+    inset = MIM_VIA_INSET
+    along = w if straps == "v" else l
+    n = max(1, int((along - 2 * inset - 0.4) / pitch) + 1)
+    span = (n - 1) * pitch
+    outer = MIM_PLATE + join_gap
+    bars = {
+        "b": (x0, y0 - outer - join_width, x0 + w, y0 - outer),
+        "t": (x0, y0 + l + outer, x0 + w, y0 + l + outer + join_width),
+        "l": (x0 - outer - join_width, y0, x0 - outer, y0 + l),
+        "r": (x0 + w + outer, y0, x0 + w + outer + join_width, y0 + l),
+    }
+    bar = bars[join]
+    for i in range(n):
+        if straps == "v":
+            x = snap(x0 + (w - span) / 2 + i * pitch)
+            b.cuts("via3", 0.2, 0.2, x - 0.1, y0 + inset, x + 0.1, y0 + l - inset)
+            low = min(y0 + inset - 0.1, bar[1])
+            high = max(y0 + l - inset + 0.1, bar[3])
+            b.rect("m4", x - 0.2, low, x + 0.2, high)
+        else:
+            y = snap(y0 + (l - span) / 2 + i * pitch)
+            b.cuts("via3", 0.2, 0.2, x0 + inset, y - 0.1, x0 + w - inset, y + 0.1)
+            low = min(x0 + inset - 0.1, bar[0])
+            high = max(x0 + w - inset + 0.1, bar[2])
+            b.rect("m4", low, y - 0.2, high, y + 0.2)
+    if straps == "v":
+        edge = x0 + (w - span) / 2
+        bar = (snap(edge - 0.2), bar[1], snap(edge + span + 0.2), bar[3])
+    else:
+        edge = y0 + (l - span) / 2
+        bar = (bar[0], snap(edge - 0.2), bar[2], snap(edge + span + 0.2))
+    b.rect("m4", *bar)
+    return dict(capm=capm, plate=plate, bar=bar)
+
+
+def res_high_po(b, x0, y0, l, segments=1):
+    """res_high_po, w 0.35, as vertical segments joined head to head on met1
+
+    The 66/13 marker is exactly each body, because Magic reads l from it.
+    Returns the met1 heads of the two ends, first the one at (x0, y0).
+    """
+    body = snap(l / segments)
+    heads = []
+    for i in range(segments):
+        x = x0 + i * RES_PITCH
+        y_body = y0 + RES_HEAD
+        y_top = y_body + body
+        b.rect("poly", x, y0, x + RES_W, y_top + RES_HEAD)
+        b.rect("rpoly", x, y_body, x + RES_W, y_top)
+        b.rect("rpm", x + RES_W / 2 - 0.635, y0 - 0.2, x + RES_W / 2 + 0.635,
+               y_top + RES_HEAD + 0.2)
+        b.rect("psdm", x - 0.11, y0 - 0.11, x + RES_W + 0.11, y_top + RES_HEAD + 0.11)
+        b.rect("npc", x - 0.095, y0 - 0.095, x + RES_W + 0.095, y_top + RES_HEAD + 0.095)
+        pair = []
+        for low, high, slot_low, slot_high in (
+                (y0, y_body, y_body - RES_SLOT, y_body),
+                (y_top, y_top + RES_HEAD, y_top, y_top + RES_SLOT)):
+            b.rect("licon", x + 0.08, slot_low, x + RES_W - 0.08, slot_high)
+            b.rect("li", x, low, x + RES_W, high)
+            first, last = mcon_column(b, x + RES_W / 2, low + 0.03, high - 0.03)
+            pair.append(b.rect("m1", x, first - 0.06, x + RES_W, last + 0.06))
+        heads.append(pair)
+
+    # head to head joints
+    for i in range(segments - 1):
+        end = 1 if i % 2 == 0 else 0
+        left, right = heads[i][end], heads[i + 1][end]
+        b.rect("m1", left[0], left[1], right[2], left[3])
+    last = heads[-1][1] if segments % 2 == 1 else heads[-1][0]
+    return heads[0][0], last
+
+
+BUILDERS = {}
+
+
+def drop(b, x, y_top, y_rail, width=0.8):
+    """met3 from a met2 point down (or up) to a met2 rail, with via2 at both ends"""
+    half = width / 2
+    b.stack(x - half, y_top - half, x + half, y_top + half, "m2", "m3")
+    b.stack(x - half, y_rail - half, x + half, y_rail + half, "m2", "m3")
+    b.rect("m3", x - half, min(y_top, y_rail) - half, x + half, max(y_top, y_rail) + half)
+
+
+def rails(b, x0, x1, rows):
+    """horizontal met2 rails, rows of (net, y centre, height), labelled at the left end"""
+    centre = {}
+    for net, y, height in rows:
+        b.rect("m2", x0, y - height / 2, x1, y + height / 2)
+        b.label(net, "m2", x0 + 0.5, y)
+        centre[net] = y
+    return centre
+
+
+# core floorplan, um
+CORE_BUS = {"tankn": (0.2, 3.0), "tail": (3.6, 6.4), "tankp": (7.0, 9.8)}
+CORE_RAILS = [("vb", -13.7, 0.6), ("fcb", -14.7, 0.6), ("vdd", -15.9, 1.0), ("vss", -17.7, 1.4)]
+CORE_TOP = 53.0
+CORE_EDGE = 87.2
+
+
+def core_pair(b):
+    """pair on the axis, units of two fingers alternating a, b, a dummy at each end"""
+    size = SIZE["pair"]
+    w, l, units = size["w"], size["l"], size["m"]
+    gates = [("tail", "t", 0)]
+    columns = ["tail", "tail"]
+    for unit in range(units):
+        side_a = unit % 2 == 0
+        gates += [("gp", "t", 0) if side_a else ("gn", "t", 1)] * 2
+        columns += ["tankp" if side_a else "tankn", "tail"]
+    gates.append(("tail", "t", 0))
+    columns.append("tail")
+    length = len(gates) * (l + SD) + SD
+    x0 = snap(-length / 2)
+    row = mos_row(b, x0, 0.0, w, l, gates)
+
+    # tap ring, dummy gates tied to it
+    top = lane_y(row, "t", 1) + 0.165
+    opening = (x0 - 0.6, -0.7, -x0 + 0.6, snap(top + 0.52))
+    ring = tap_ring(b, *opening)
+    for pad in row["pads"]:
+        if pad["net"] == "tail":
+            end = 0 if pad["rect"][0] < 0 else -1
+            strip = row["strips"][end]
+            b.rect("m1", strip[0], strip[3] - 0.3, strip[2], pad["rect"][3])
+
+    # drain and source buses
+    for net, (y_low, y_high) in CORE_BUS.items():
+        indices = [i for i, name in enumerate(columns) if name == net]
+        reach = {"tail": (x0, -x0), "tankp": (-20.2, 24.7), "tankn": (-24.7, 20.2)}[net]
+        column_bus(b, row, indices, y_low, y_high, *reach)
+    return row, ring
+
+
+def core_side(b, row, s):
+    """one half of the core beside the pair, s = -1 for the left (gp) and +1 for the right (gn)"""
+    gate, riser_net, cross_net = ("gp", "tankp", "tankn") if s < 0 else ("gn", "tankn", "tankp")
+    lane = 0 if s < 0 else 1
+    gate_y = gate_line(b, row, gate, "t", lane, row["x0"] * s, s * 45.0)
+
+    def x(a, c):
+        return (s * a, s * c)
+
+    # tank riser to the top edge
+    riser_low = CORE_BUS[riser_net][0]
+    xa, xc = x(18.6, 20.2)
+    b.stack(xa, riser_low, xc, riser_low + 1.4, "m2", "m4")
+    b.rect("m4", xa, riser_low, xc, CORE_TOP)
+    b.label(riser_net, "m4", s * 19.4, CORE_TOP - 0.5)
+
+    # cb, top plate from the other drain bus, bottom plate reached through a lip
+    cb = SIZE["cb"]
+    cap = mim(b, 25.0 if s > 0 else -25.0 - cb, 13.0, cb, cb, straps="v", join="b")
+    cross_low = CORE_BUS[cross_net][0]
+    xa, xc = x(23.3, 24.7)
+    b.stack(xa, cross_low, xc, cross_low + 1.4, "m2", "m4")
+    b.rect("m4", xa, cross_low, xc, cap["bar"][3])
+    bar = cap["bar"]
+    b.rect("m4", s * 23.3, bar[1], bar[0] if s > 0 else bar[2], bar[3])
+    xa, xc = x(21.5, 25.5)
+    b.rect("m3", xa, 9.9, xc, 13.0)
+    xa, xc = x(21.7, 23.4)
+    b.stack(xa, gate_y - 0.2, xc, gate_y + 0.2, "m2", "m3")
+
+    # ca beside cb, its top plate joined to a second lip of the cb plate
+    ca = SIZE["ca"]
+    outer_plate = cap["plate"][2] if s > 0 else cap["plate"][0]
+    xa, xc = x(abs(outer_plate), 66.5)
+    b.rect("m3", xa, 13.0, xc, 20.0)
+    tap_cap = mim(b, 68.5 if s > 0 else -68.5 - ca, 13.0, ca, ca, straps="h",
+                  join="l" if s > 0 else "r", join_width=2.0)
+    xa, xc = x(65.96, 66.4)
+    b.cuts("via3", 0.2, 0.2, xa, 14.6, xc, 19.7)
+    plate = tap_cap["plate"]
+    xa, xc = (plate[0], plate[0] + 4.8) if s < 0 else (plate[2] - 4.8, plate[2])
+    b.rect("m3", xa, CORE_RAILS[3][1], xc, plate[1] + 1.0)
+    b.stack(xa, CORE_RAILS[3][1] - 0.6, xc, CORE_RAILS[3][1] + 0.6, "m2", "m3")
+
+    # rb from the gate line to vb
+    rb = SIZE["rb"]
+    low, high = res_high_po(b, 30.0 if s > 0 else -30.35, -3.0, rb["l"], rb["segments"])
+    b.stack(high[0], high[1], high[2], high[3], "m1", "m2")
+    b.rect("m2", high[0], high[1], high[2], gate_y + 0.2)
+    b.stack(low[0], low[1], low[2], low[3], "m1", "m2")
+    middle = (low[0] + low[2]) / 2
+    b.rect("m2", low[0], -6.0, low[2], low[3])
+    drop(b, middle, -6.0, CORE_RAILS[0][1])
+
+    # fast-charge pfet in its own well and guard ring
+    fc = SIZE["fast_charge"]
+    length = fc["l"] + 2 * SD
+    x0 = 41.27 if s > 0 else -42.0
+    fet = mos_row(b, x0, -2.0, fc["w"], fc["l"], [("fcb", "b", 0)], pmos=True)
+    well = tap_ring(b, x0 - 0.6, -3.2, x0 + length + 0.6, fc["w"] - 2.0 + 0.6, ntap=True)
+    guard = tap_ring(b, well[0] - 0.2 - 0.5, well[1] - 0.2 - 0.5,
+                     well[2] + 0.2 + 0.5, well[3] + 0.2 + 0.5)
+    drain, source = (0, 1) if s < 0 else (1, 0)
+    dx0, dy0, dx1, dy1 = fet["strips"][drain]
+    b.cuts("via1", 0.15, 0.17, dx0 + 0.055, dy0 + 0.5, dx1 - 0.055, dy1 - 0.5)
+    b.rect("m2", dx0, dy0, dx1, gate_y + 0.2)
+    sx0, sy0, sx1, sy1 = fet["strips"][source]
+    if s < 0:
+        b.rect("m1", sx0, 2.0, well[2] - TAP, 2.5)
+    else:
+        b.rect("m1", well[0] + TAP, 2.0, sx1, 2.5)
+    pad = fet["pads"][0]["rect"]
+    b.cuts("via1", 0.15, 0.17, pad[0] + 0.09, pad[1] + 0.09, pad[2] - 0.09, pad[3] - 0.09)
+    pad_x = (pad[0] + pad[2]) / 2
+    b.rect("m2", pad_x - 0.2, -7.0, pad_x + 0.2, pad[3])
+    drop(b, pad_x, -7.0, CORE_RAILS[1][1])
+
+    # well and guard ring to the rails
+    for ring, net, dx in ((well, "vdd", 1.2), (guard, "vss", -1.2)):
+        xm = (ring[0] + ring[2]) / 2 + s * dx
+        b.cuts("via1", 0.15, 0.17, xm - 0.2, ring[1] + 0.09, xm + 0.2, ring[1] + TAP - 0.09)
+        b.rect("m2", xm - 0.2, -9.5 if net == "vdd" else -10.5, xm + 0.2, ring[1] + TAP)
+        rail = dict((name, y) for name, y, _ in CORE_RAILS)[net]
+        drop(b, xm, -9.5 if net == "vdd" else -10.5, rail)
+
+
+def build_core():
+    b = Block("core")
+    row, ring = core_pair(b)
+    for s in (-1, 1):
+        core_side(b, row, s)
+    b.label("gp", "m2", -44.5, lane_y(row, "t", 0))
+    b.label("gn", "m2", 44.5, lane_y(row, "t", 1))
+    rails(b, -CORE_EDGE, CORE_EDGE, CORE_RAILS)
+
+    # tail down the axis, pair ring to vss
+    b.stack(-1.0, CORE_BUS["tail"][0], 1.0, CORE_BUS["tail"][1], "m2", "m3")
+    bottom = CORE_RAILS[3][1] - CORE_RAILS[3][2] / 2
+    b.rect("m3", -1.0, bottom, 1.0, CORE_BUS["tail"][1])
+    b.label("tail", "m3", 0.0, bottom + 0.3)
+    for xm in (-10.0, 10.0):
+        b.cuts("via1", 0.15, 0.17, xm - 0.3, ring[1] + 0.09, xm + 0.3, ring[1] + TAP - 0.09)
+        b.rect("m2", xm - 0.3, -4.0, xm + 0.3, ring[1] + TAP)
+        drop(b, xm, -4.0, CORE_RAILS[3][1])
+    return b
+
+
+BUILDERS["core"] = build_core
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("cells", nargs="*")
+    args = parser.parse_args()
+    out = pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name, build in BUILDERS.items():
+        if args.cells and name not in args.cells:
+            continue
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        top = build()
+        library.add(top.cell, *top.cell.dependencies(True))
+        library.write_gds(out / f"{name}.gds")
+        print(f"{name}: {out / (name + '.gds')}")
+
+
+if __name__ == "__main__":
+    main()
