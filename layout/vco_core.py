@@ -367,6 +367,122 @@ def res_high_po(b, x0, y0, l, segments=1):
     return heads[0][0], last
 
 
+def cmos_frame(b, x0, x1, wn, wp):
+    """rails, taps and n-well of a small logic cell, returns the diffusion rows"""
+    tap_gap = 0.44
+    ny0 = TAP + tap_gap
+    ny1 = ny0 + wn
+    well = ny1 + 0.71
+    py0 = well + 0.3
+    py1 = py0 + wp
+    ty0 = py1 + tap_gap
+    ty1 = ty0 + TAP
+    for y_low, y_high, implant, net in ((0.0, TAP, "psdm", "vss"), (ty0, ty1, "nsdm", "vdd")):
+        b.rect("tap", x0 + 0.2, y_low, x1 - 0.2, y_high)
+        b.rect(implant, x0 + 0.2 - IMPLANT, y_low - IMPLANT, x1 - 0.2 + IMPLANT,
+               y_high + IMPLANT)
+        centre = (y_low + y_high) / 2
+        n = int((x1 - x0 - 0.4 - 0.24 - 0.17) / 0.34) + 1
+        start = snap((x0 + x1 - (n - 1) * 0.34 - 0.17) / 2)
+        for i in range(n):
+            b.rect("licon", start + i * 0.34, centre - 0.085, start + i * 0.34 + 0.17,
+                   centre + 0.085)
+        b.rect("li", x0 + 0.2, y_low, x1 - 0.2, y_high)
+        mcon_row(b, centre, x0 + 0.26, x1 - 0.26)
+        b.rect("m1", x0, y_low - 0.07, x1, y_high + 0.07)
+        b.label(net, "m1", x0 + 0.2, centre)
+    b.rect("nwell", x0, well, x1, ty1 + 0.2)
+    return dict(n=(ny0, ny1), p=(py0, py1), gate=snap(ny1 + 0.31), top=snap(ty1 + 0.2))
+
+
+def cmos_diffusion(b, x0, y0, y1, l, columns, pmos):
+    """diffusion of len(columns) - 1 fingers, columns naming "c" (contacted) or ""
+    returns the li of each contacted column"""
+    pitch = l + SD
+    length = (len(columns) - 1) * pitch + SD
+    b.rect("diff", x0, y0, x0 + length, y1)
+    b.rect("psdm" if pmos else "nsdm", x0 - IMPLANT, y0 - IMPLANT, x0 + length + IMPLANT,
+           y1 + IMPLANT)
+    lis = []
+    for i, contact in enumerate(columns):
+        x = snap(x0 + i * pitch + SD / 2)
+        if contact:
+            first, last = licon_column(b, x, y0 + 0.06, y1 - 0.06)
+            lis.append(b.rect("li", x - 0.085, first - 0.08, x + 0.085, last + 0.08))
+        else:
+            lis.append(None)
+    return lis
+
+
+def cmos_gate(b, x, l, frame, pad_x):
+    """one poly gate through both rows, contacted on a stub between them"""
+    y_low = frame["n"][0] - ENDCAP
+    y_high = frame["p"][1] + ENDCAP
+    b.rect("poly", x, y_low, x + l, y_high)
+    gy = frame["gate"]
+    b.rect("poly", min(x, pad_x), gy, max(x + l, pad_x + 0.33), gy + BAR)
+    cx = pad_x + 0.08
+    cy = gy + 0.08
+    b.rect("licon", cx, cy, cx + 0.17, cy + 0.17)
+    b.rect("npc", cx - 0.1, cy - 0.1, cx + 0.27, cy + 0.27)
+    b.rect("li", pad_x, cy - 0.03, pad_x + 0.33, cy + 0.2)
+    b.rect("mcon", cx, cy, cx + 0.17, cy + 0.17)
+    return b.rect("m1", pad_x, gy, pad_x + 0.33, gy + BAR)
+
+
+def li_strap(b, li, y_low, y_high):
+    b.rect("li", li[0], min(y_low, li[1]), li[2], max(y_high, li[3]))
+
+
+def m1_column(b, li):
+    x = (li[0] + li[2]) / 2
+    low, high = mcon_column(b, x, li[1], li[3])
+    return b.rect("m1", x - 0.13, low - 0.06, x + 0.13, high + 0.06)
+
+
+def build_drv_inv():
+    b = Block("drv_inv")
+    size = SIZE["inv"]
+    l = size["l"]
+    frame = cmos_frame(b, -1.0, 1.4, size["wn"], size["wp"])
+    n = cmos_diffusion(b, 0.0, *frame["n"], l, ["c", "c"], pmos=False)
+    p = cmos_diffusion(b, 0.0, *frame["p"], l, ["c", "c"], pmos=True)
+    pad = cmos_gate(b, SD, l, frame, -0.6)
+    b.label("in", "m1", (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2)
+    li_strap(b, n[0], 0.0, n[0][3])
+    li_strap(b, p[0], p[0][1], frame["top"] - 0.2)
+    li_strap(b, n[1], n[1][1], p[1][3])
+    out = m1_column(b, b.rect("li", n[1][0], n[1][1], n[1][2], p[1][3]))
+    b.label("out", "m1", (out[0] + out[2]) / 2, (out[1] + out[3]) / 2)
+    return b
+
+
+def build_drv_nand2():
+    b = Block("drv_nand2")
+    size = SIZE["nand"]
+    l = size["l"]
+    frame = cmos_frame(b, -1.0, 2.2, size["wn"], size["wp"])
+    n = cmos_diffusion(b, 0.0, *frame["n"], l, ["c", "", "c"], pmos=False)
+    p = cmos_diffusion(b, 0.0, *frame["p"], l, ["c", "c", "c"], pmos=True)
+    pad_a = cmos_gate(b, SD, l, frame, -0.6)
+    pad_b = cmos_gate(b, SD + l + SD, l, frame, 1.47)
+    b.label("a", "m1", (pad_a[0] + pad_a[2]) / 2, (pad_a[1] + pad_a[3]) / 2)
+    b.label("b", "m1", (pad_b[0] + pad_b[2]) / 2, (pad_b[1] + pad_b[3]) / 2)
+    li_strap(b, n[2], 0.0, n[2][3])
+    li_strap(b, p[0], p[0][1], frame["top"] - 0.2)
+    li_strap(b, p[2], p[2][1], frame["top"] - 0.2)
+
+    # output: nfet drain to the middle pfet drain on met1
+    low = m1_column(b, n[0])
+    high = m1_column(b, p[1])
+    jog = frame["gate"] - 0.05
+    b.rect("m1", low[0], low[1], low[2], jog + 0.43)
+    b.rect("m1", low[0], jog, high[2], jog + 0.43)
+    b.rect("m1", high[0], jog, high[2], high[3])
+    b.label("out", "m1", (high[0] + high[2]) / 2, (high[1] + high[3]) / 2)
+    return b
+
+
 BUILDERS = {}
 
 
@@ -537,6 +653,8 @@ def build_core():
 
 
 BUILDERS["core"] = build_core
+BUILDERS["drv_inv"] = build_drv_inv
+BUILDERS["drv_nand2"] = build_drv_nand2
 
 
 def main():
