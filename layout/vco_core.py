@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import math
 import pathlib
 
 import gdstk
@@ -77,8 +76,9 @@ def snap(value):
 
 
 class Block:
-    def __init__(self, name):
+    def __init__(self, name, labels=True):
         self.cell = gdstk.Cell(name)
+        self.labels = labels
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -90,6 +90,8 @@ class Block:
         return (x0, y0, x1, y1)
 
     def label(self, text, metal, x, y):
+        if not self.labels:
+            return
         layer_number, texttype = TEXT[metal]
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer_number,
                                   texttype=texttype))
@@ -115,9 +117,12 @@ class Block:
             layer, size, space, margin = CUT[metal]
             self.cuts(layer, size, space, x0 + margin, y0 + margin, x1 - margin, y1 - margin)
 
-    def place(self, other, x=0.0, y=0.0, mirror=False):
-        self.cell.add(gdstk.Reference(other.cell, (snap(x), snap(y)), x_reflection=False,
-                                      rotation=math.pi if mirror else 0))
+    def merge(self, other, x=0.0, y=0.0):
+        """copy the shapes of another block, shifted, without its labels"""
+        for polygon in other.cell.polygons:
+            copy = polygon.copy()
+            copy.translate(snap(x), snap(y))
+            self.cell.add(copy)
 
 
 def licon_column(b, x, y0, y1):
@@ -330,7 +335,50 @@ def mim(b, x0, y0, w, l, straps="v", pitch=MIM_STRAP, join="b", join_width=1.0,
     return dict(capm=capm, plate=plate, bar=bar)
 
 
-def res_high_po(b, x0, y0, l, segments=1):
+def tie_dummies(b, row, net):
+    """join the end dummies' gate pads to the end columns, so that gate, source and drain share one net"""
+    middle = row["x0"] + row["length"] / 2
+    for pad in row["pads"]:
+        if pad["net"] == net:
+            strip = row["strips"][0 if pad["rect"][0] < middle else -1]
+            px0, py0, px1, py1 = pad["rect"]
+            b.rect("m1", strip[0], min(strip[1], py0), strip[2], max(strip[3], py1))
+            b.rect("m1", min(strip[0], px0), py0, max(strip[2], px1), py1)
+
+
+def mim_array(b, x0, y0, unit, columns, rows, join, join_gap=0.5, join_width=1.0, gap=0.84):
+    """cap_mim_m3_1 units on one met3 plate, with horizontal met4 straps across each row"""
+    capms = []
+    for i in range(columns):
+        for j in range(rows):
+            cx = x0 + i * (unit + gap)
+            cy = y0 + j * (unit + gap)
+            capms.append(b.rect("capm", cx, cy, cx + unit, cy + unit))
+    x1 = x0 + columns * unit + (columns - 1) * gap
+    y1 = y0 + rows * unit + (rows - 1) * gap
+    plate = b.rect("m3", x0 - MIM_PLATE, y0 - MIM_PLATE, x1 + MIM_PLATE, y1 + MIM_PLATE)
+    if join == "l":
+        bar_x = (x0 - MIM_PLATE - join_gap - join_width, x0 - MIM_PLATE - join_gap)
+    else:
+        bar_x = (x1 + MIM_PLATE + join_gap, x1 + MIM_PLATE + join_gap + join_width)
+    inset = MIM_VIA_INSET
+    n = max(1, int((unit - 2 * inset - 0.4) / MIM_STRAP) + 1)
+    span = (n - 1) * MIM_STRAP
+    straps = []
+    for j in range(rows):
+        for k in range(n):
+            y = snap(y0 + j * (unit + gap) + (unit - span) / 2 + k * MIM_STRAP)
+            for i in range(columns):
+                cx = x0 + i * (unit + gap)
+                b.cuts("via3", 0.2, 0.2, cx + inset, y - 0.1, cx + unit - inset, y + 0.1)
+            b.rect("m4", min(bar_x[0], x0 + inset - 0.1), y - 0.2,
+                   max(bar_x[1], x1 - inset + 0.1), y + 0.2)
+            straps.append(y)
+    bar = b.rect("m4", bar_x[0], min(straps) - 0.2, bar_x[1], max(straps) + 0.2)
+    return dict(capms=capms, plate=plate, bar=bar)
+
+
+def res_high_po(b, x0, y0, l, segments=1, step=RES_PITCH):
     """res_high_po, w 0.35, as vertical segments joined head to head on met1
 
     The 66/13 marker is exactly each body, because Magic reads l from it.
@@ -339,7 +387,7 @@ def res_high_po(b, x0, y0, l, segments=1):
     body = snap(l / segments)
     heads = []
     for i in range(segments):
-        x = x0 + i * RES_PITCH
+        x = x0 + i * step
         y_body = y0 + RES_HEAD
         y_top = y_body + body
         b.rect("poly", x, y0, x + RES_W, y_top + RES_HEAD)
@@ -361,8 +409,8 @@ def res_high_po(b, x0, y0, l, segments=1):
     # head to head joints
     for i in range(segments - 1):
         end = 1 if i % 2 == 0 else 0
-        left, right = heads[i][end], heads[i + 1][end]
-        b.rect("m1", left[0], left[1], right[2], left[3])
+        first, second = heads[i][end], heads[i + 1][end]
+        b.rect("m1", min(first[0], second[0]), first[1], max(first[2], second[2]), first[3])
     last = heads[-1][1] if segments % 2 == 1 else heads[-1][0]
     return heads[0][0], last
 
@@ -379,8 +427,7 @@ def cmos_frame(b, x0, x1, wn, wp):
     ty1 = ty0 + TAP
     for y_low, y_high, implant, net in ((0.0, TAP, "psdm", "vss"), (ty0, ty1, "nsdm", "vdd")):
         b.rect("tap", x0 + 0.2, y_low, x1 - 0.2, y_high)
-        b.rect(implant, x0 + 0.2 - IMPLANT, y_low - IMPLANT, x1 - 0.2 + IMPLANT,
-               y_high + IMPLANT)
+        b.rect(implant, x0, y_low - IMPLANT, x1, y_high + IMPLANT)
         centre = (y_low + y_high) / 2
         n = int((x1 - x0 - 0.4 - 0.24 - 0.17) / 0.34) + 1
         start = snap((x0 + x1 - (n - 1) * 0.34 - 0.17) / 2)
@@ -440,8 +487,8 @@ def m1_column(b, li):
     return b.rect("m1", x - 0.13, low - 0.06, x + 0.13, high + 0.06)
 
 
-def build_drv_inv():
-    b = Block("drv_inv")
+def build_drv_inv(labels=True):
+    b = Block("drv_inv", labels)
     size = SIZE["inv"]
     l = size["l"]
     frame = cmos_frame(b, -1.0, 1.4, size["wn"], size["wp"])
@@ -480,6 +527,248 @@ def build_drv_nand2():
     b.rect("m1", low[0], jog, high[2], jog + 0.43)
     b.rect("m1", high[0], jog, high[2], high[3])
     b.label("out", "m1", (high[0] + high[2]) / 2, (high[1] + high[3]) / 2)
+    return b
+
+
+# tank floorplan, um; d is the distance from the axis
+TANK_BITS = [
+    dict(units=(1, 1), y0=-15.84, switch=-14.5),
+    dict(units=(2, 1), y0=-34.68, switch=-33.5),
+    dict(units=(2, 2), y0=-70.2, switch=-59.0),
+]
+TANK_BANK_D = 22.0
+TANK_LIP_D = 18.8
+TANK_SPINE = (54.2, 56.2)
+TANK_CC_D = 57.5
+TANK_TOP = 4.7
+TANK_EDGE = 122.0
+TANK_SW_LANES = (-1.25, -0.35, 0.55)
+TANK_BIAS_LANES = {-1: (-4.2, -5.1, -6.0), 1: (3.6, 4.5, 5.4)}
+TANK_TRACKS = ["sw0", "sw1", "sw2", "pbias0", "pbias1", "pbias2"]
+TANK_TRACK_TOP = -61.2
+TANK_ROW_BIAS = -71.65
+TANK_ROW_BAND = -77.45
+TANK_RAILS = [("band0", -100.0, 0.6), ("band1", -101.0, 0.6), ("band2", -102.0, 0.6),
+              ("vbank", -103.0, 0.6), ("vtune", -104.0, 0.6), ("vref", -105.0, 0.6),
+              ("vdd", -106.2, 1.0), ("vss", -107.8, 1.4)]
+
+
+def rail_y(table, net):
+    return dict((name, y) for name, y, _ in table)[net]
+
+
+def pin_drop(b, x, y_pin, y_to, width=0.6):
+    """met1 pin to a met3 line ending on a met2 rail or track"""
+    half = width / 2
+    b.stack(x - half, y_pin - half, x + half, y_pin + half, "m1", "m3")
+    b.stack(x - half, y_to - half, x + half, y_to + half, "m2", "m3")
+    b.rect("m3", x - half, min(y_pin, y_to) - half, x + half, max(y_pin, y_to) + half)
+
+
+def tank_switch(b, bit, m, y0):
+    """bank switch on the axis, plate p on the left columns, plate n on the right"""
+    size = SIZE["bank_switch"]
+    w, l = size["w"], size["l"]
+    plate_p, plate_n, gate = f"p{bit}p", f"p{bit}n", f"sw{bit}"
+    gates = [(plate_p, "t", 0)] + [(gate, "t", 0)] * m + [(plate_p, "t", 0)]
+    columns = [plate_p] + [plate_p if i % 2 == 0 else plate_n for i in range(m + 1)] + [plate_p]
+    length = len(gates) * (l + SD) + SD
+    x0 = snap(-length / 2)
+    row = mos_row(b, x0, y0, w, l, gates)
+    tie_dummies(b, row, plate_p)
+    top = lane_y(row, "t", 0) + 0.165
+    ring = tap_ring(b, x0 - 0.6, y0 - 0.7, -x0 + 0.6, snap(top + 0.52))
+    p_columns = [i for i, net in enumerate(columns) if net == plate_p]
+    n_columns = [i for i, net in enumerate(columns) if net == plate_n]
+    edge = TANK_LIP_D + 1.9
+    column_bus(b, row, p_columns, y0 + 0.2, y0 + 4.8, -edge, -x0)
+    column_bus(b, row, n_columns, y0 + 5.2, y0 + 9.8, x0, edge)
+    gate_y = gate_line(b, row, gate, "t", 0, x0, -x0)
+    return row, ring, gate_y
+
+
+def tank_bank_side(b, s, bit, units, y0, switch_y0, gate_y):
+    """bank units, lip and plate resistor of one bit on one side"""
+    unit = SIZE["bank_unit"]
+    columns, rows = units
+    d0 = TANK_BANK_D
+    width = columns * unit + (columns - 1) * 0.84
+    x0 = d0 if s > 0 else -d0 - width
+    join_gap = TANK_SPINE[0] - (d0 + width) - MIM_PLATE
+    mim_array(b, x0, y0, unit, columns, rows, "r" if s > 0 else "l", join_gap=join_gap)
+
+    # lip over the switch's plate bus, p below and n above
+    bus = switch_y0 + (0.2 if s < 0 else 5.2)
+    b.rect("m3", s * TANK_LIP_D, bus, s * (d0 + 0.2), bus + 4.6)
+    b.stack(s * (TANK_LIP_D + 0.2), bus + 0.2, s * (TANK_LIP_D + 1.7), bus + 4.4, "m2", "m3")
+
+    # plate resistor, plate end under the bus, bias end to its lane
+    res = SIZE["bank_resistor"]
+    segments = 5
+    first = 17.3 if s > 0 else -17.65
+    plate_head, bias_head = res_high_po(b, first, bus + 1.3, res["l"], segments,
+                                        step=-s * RES_PITCH)
+    b.stack(*plate_head, "m1", "m2")
+    b.stack(*bias_head, "m1", "m2")
+    lane = TANK_BIAS_LANES[s][bit]
+    jumper = bus + 12.1
+    b.rect("m2", bias_head[0] if s < 0 else bias_head[2], jumper - 0.3, lane, jumper + 0.3)
+    b.rect("m2", bias_head[0], bias_head[1], bias_head[2], jumper + 0.3)
+    b.stack(lane - 0.25, jumper - 0.25, lane + 0.25, jumper + 0.25, "m2", "m3")
+    track = TANK_TRACK_TOP - 0.8 * TANK_TRACKS.index(f"pbias{bit}")
+    b.rect("m3", lane - 0.25, track - 0.25, lane + 0.25, jumper + 0.25)
+    b.stack(lane - 0.25, track - 0.25, lane + 0.25, track + 0.25, "m2", "m3")
+
+
+def tank_outer_side(b, s):
+    """coupling mim, varactor, bias resistor and padding mim of one side"""
+    vc = "vcp" if s < 0 else "vcn"
+
+    # coupling mim, straps joined on the spine
+    cc = SIZE["coupling"]
+    cap = mim(b, TANK_CC_D if s > 0 else -TANK_CC_D - cc, -0.5 - cc, cc, cc, straps="h",
+              join="l" if s > 0 else "r")
+    b.rect("m3", s * 78.0, -66.7, s * 112.0, -63.6)
+    b.label(vc, "m3", s * 95.0, -64.2)
+
+    # varactor, every column on the coupled node, gates on vtune below
+    var = SIZE["varactor"]
+    fingers = var["m"]
+    gates = [(vc, "b", 0)] + [("vtune", "b", 0)] * fingers + [(vc, "b", 0)]
+    length = len(gates) * (var["l"] + SD) + SD
+    x0 = 72.0 if s > 0 else -72.0 - length
+    y0 = -82.0
+    row = mos_row(b, x0, y0, var["w"], var["l"], gates, pmos=True)
+    tie_dummies(b, row, vc)
+    well = tap_ring(b, x0 - 0.6, y0 - 1.2, x0 + length + 0.6, y0 + var["w"] + 0.6, ntap=True)
+    guard = tap_ring(b, well[0] - 0.7, well[1] - 0.7, well[2] + 0.7, well[3] + 0.7)
+    column_bus(b, row, range(len(gates) + 1), y0 + 0.2, y0 + var["w"] - 0.2, x0, x0 + length)
+    for d in (80.0, 89.0, 98.0):
+        b.rect("m2", s * d - 0.5, y0 + 1.0, s * d + 0.5, -65.6)
+        b.stack(s * d - 0.5, -66.5, s * d + 0.5, -65.2, "m2", "m3")
+    vtune_y = lane_y(row, "b", 0)
+    gate_line(b, row, "vtune", "b", 0, x0, x0 + length)
+    drop_x = s * 70.5
+    b.rect("m2", drop_x, vtune_y - 0.2, x0 if s > 0 else x0 + length, vtune_y + 0.2)
+    drop(b, drop_x, vtune_y, rail_y(TANK_RAILS, "vtune"))
+    for ring, net, d in ((well, "vdd", 75.0), (guard, "vss", 78.0)):
+        b.cuts("via1", 0.15, 0.17, s * d - 0.2, ring[1] + 0.09, s * d + 0.2, ring[1] + TAP - 0.09)
+        b.rect("m2", s * d - 0.2, -88.0, s * d + 0.2, ring[1] + TAP)
+        drop(b, s * d, -88.0, rail_y(TANK_RAILS, net))
+
+    # varactor bias resistor from the coupled node to vref
+    rv = SIZE["bias_resistor"]
+    low, high = res_high_po(b, 109.65 if s > 0 else -110.0, -80.0, rv["l"], rv["segments"])
+    b.stack(*high, "m1", "m2")
+    b.rect("m2", high[0], high[1], high[2], -66.0)
+    b.stack(s * 109.825 - 0.4, -66.5, s * 109.825 + 0.4, -65.7, "m2", "m3")
+    b.stack(*low, "m1", "m2")
+    b.rect("m2", low[0], -88.0, low[2], low[3])
+    drop(b, s * 109.825, -88.0, rail_y(TANK_RAILS, "vref"))
+
+    # padding mim to vss
+    cf = SIZE["padding"]
+    pad_x0 = TANK_BANK_D if s > 0 else -TANK_BANK_D - cf
+    join_gap = TANK_SPINE[0] - (TANK_BANK_D + cf) - MIM_PLATE
+    padding = mim_array(b, pad_x0, -73.2 - cf, cf, 1, 1, "r" if s > 0 else "l", join_gap=join_gap)
+    plate = padding["plate"]
+    xa, xc = (plate[0], plate[0] + 5.0) if s > 0 else (plate[2] - 5.0, plate[2])
+    vss_y = rail_y(TANK_RAILS, "vss")
+    b.rect("m3", xa, vss_y - 0.7, xc, plate[1] + 1.0)
+    b.stack(xa, vss_y - 0.6, xc, vss_y + 0.6, "m2", "m3")
+
+    # tank node spine to the top edge
+    net = "tankp" if s < 0 else "tankn"
+    b.rect("m4", s * TANK_SPINE[0], -98.0, s * TANK_SPINE[1], TANK_TOP)
+    b.label(net, "m4", s * sum(TANK_SPINE) / 2, TANK_TOP - 0.5)
+
+
+def tank_drivers(b, lanes):
+    """band drivers in one row and plate-bias inverters on vbank in a row above"""
+    inverter = build_drv_inv(labels=False)
+    size = SIZE["inv"]
+    gate_y = TAP + 0.44 + size["wn"] + 0.31 + 0.165
+    out_y = 3.5
+    risers = {}
+
+    # band row: a0 b0 a1 b1 a2 b2
+    for k in range(3):
+        xa = -6.2 + 4.8 * k
+        xb = xa + 2.4
+        b.merge(inverter, xa, TANK_ROW_BAND)
+        b.merge(inverter, xb, TANK_ROW_BAND)
+        b.rect("m1", xa + 0.455, TANK_ROW_BAND + gate_y - 0.165, xb - 0.27,
+               TANK_ROW_BAND + gate_y + 0.165)
+        pin_drop(b, xa - 0.435, TANK_ROW_BAND + gate_y, rail_y(TANK_RAILS, f"band{k}"))
+        risers[f"sw{k}"] = [(xb + 0.585, TANK_ROW_BAND + out_y),
+                            (xb + 0.585, TANK_ROW_BIAS + gate_y)]
+
+        # plate bias inverter, input over the band inverter's output
+        xp = xb + 1.02
+        b.merge(inverter, xp, TANK_ROW_BIAS)
+        risers[f"pbias{k}"] = [(xp + 0.585, TANK_ROW_BIAS + out_y)]
+
+    # plate bias row rails, its cells stand apart
+    frame_top = cmos_rows(size["wn"], size["wp"])
+    b.rect("m1", -3.78, TANK_ROW_BIAS - 0.07, 8.22, TANK_ROW_BIAS + TAP + 0.07)
+    b.rect("m1", -3.78, TANK_ROW_BIAS + frame_top[0] - 0.07, 8.22,
+           TANK_ROW_BIAS + frame_top[1] + 0.07)
+
+    # risers and lanes onto the channel tracks
+    for index, net in enumerate(TANK_TRACKS):
+        y = TANK_TRACK_TOP - 0.8 * index
+        xs = [x for x, _ in risers[net]] + lanes[net]
+        b.rect("m2", min(xs) - 0.3, y - 0.2, max(xs) + 0.3, y + 0.2)
+        for x, y_pin in risers[net]:
+            pin_drop(b, x, y_pin, y)
+
+    # supplies
+    pin_drop(b, -5.0, TANK_ROW_BAND + frame_top[0] + TAP / 2, rail_y(TANK_RAILS, "vdd"), 0.8)
+    pin_drop(b, -0.5, TANK_ROW_BIAS + frame_top[0] + TAP / 2, rail_y(TANK_RAILS, "vbank"), 0.8)
+    pin_drop(b, 4.2, TANK_ROW_BIAS + TAP / 2, rail_y(TANK_RAILS, "vss"), 0.8)
+    pin_drop(b, 4.2, TANK_ROW_BAND + TAP / 2, TANK_ROW_BIAS + TAP / 2, 0.8)
+
+
+def cmos_rows(wn, wp):
+    """y of the n-tap rail of a logic cell, bottom and top"""
+    ty0 = TAP + 0.44 + wn + 0.71 + 0.3 + wp + 0.44
+    return (snap(ty0), snap(ty0 + TAP))
+
+
+def build_tank():
+    b = Block("tank")
+    lanes = {net: [] for net in TANK_TRACKS}
+    sizes = SIZE["bank_switch"]["m"]
+    rings = []
+    for bit, plan in enumerate(TANK_BITS):
+        row, ring, gate_y = tank_switch(b, bit, sizes[bit], plan["switch"])
+        rings.append(ring)
+        lane = TANK_SW_LANES[bit]
+        track = TANK_TRACK_TOP - 0.8 * TANK_TRACKS.index(f"sw{bit}")
+        b.stack(lane - 0.25, gate_y - 0.25, lane + 0.25, gate_y + 0.25, "m2", "m3")
+        b.rect("m3", lane - 0.25, track - 0.25, lane + 0.25, gate_y + 0.25)
+        b.stack(lane - 0.25, track - 0.25, lane + 0.25, track + 0.25, "m2", "m3")
+        lanes[f"sw{bit}"].append(lane)
+        for s in (-1, 1):
+            tank_bank_side(b, s, bit, plan["units"], plan["y0"], plan["switch"], gate_y)
+            lanes[f"pbias{bit}"].append(TANK_BIAS_LANES[s][bit])
+
+    # switch rings joined down the axis and to vss
+    for upper, lower in zip(rings, rings[1:]):
+        for s in (-1, 1):
+            xa, xc = sorted((s * upper[2], s * (upper[2] - TAP)))
+            b.rect("m1", xa, lower[3] - TAP, xc, upper[1] + TAP)
+    bottom = rings[-1]
+    for s in (-1, 1):
+        b.rect("m1", s * bottom[2], bottom[1], s * 9.2, bottom[1] + TAP)
+        b.stack(s * 8.8 - 0.4, bottom[1] - 0.2, s * 8.8 + 0.4, bottom[1] + 0.6, "m1", "m3")
+        b.rect("m3", s * 8.8 - 0.4, rail_y(TANK_RAILS, "vss"), s * 8.8 + 0.4, bottom[1] + 0.6)
+        b.stack(s * 8.8 - 0.4, rail_y(TANK_RAILS, "vss") - 0.4, s * 8.8 + 0.4,
+                rail_y(TANK_RAILS, "vss") + 0.4, "m2", "m3")
+        tank_outer_side(b, s)
+
+    tank_drivers(b, lanes)
+    rails(b, -TANK_EDGE, TANK_EDGE, TANK_RAILS)
     return b
 
 
@@ -531,11 +820,7 @@ def core_pair(b):
     top = lane_y(row, "t", 1) + 0.165
     opening = (x0 - 0.6, -0.7, -x0 + 0.6, snap(top + 0.52))
     ring = tap_ring(b, *opening)
-    for pad in row["pads"]:
-        if pad["net"] == "tail":
-            end = 0 if pad["rect"][0] < 0 else -1
-            strip = row["strips"][end]
-            b.rect("m1", strip[0], strip[3] - 0.3, strip[2], pad["rect"][3])
+    tie_dummies(b, row, "tail")
 
     # drain and source buses
     for net, (y_low, y_high) in CORE_BUS.items():
@@ -655,6 +940,7 @@ def build_core():
 BUILDERS["core"] = build_core
 BUILDERS["drv_inv"] = build_drv_inv
 BUILDERS["drv_nand2"] = build_drv_nand2
+BUILDERS["tank"] = build_tank
 
 
 def main():
