@@ -22,8 +22,9 @@ SIZE = {
     "nand": dict(wp=1.68, wn=1.68, l=0.15),
     "mirror": dict(w=11.0, l=0.5),
     "cascode": dict(w=9.24, l=0.15),
+    "trial_legs": [("ma", "ga", 8, 4), ("mb", "gb", 4, 2)],
     "filter": dict(l=398.0, segments=20),
-    "mos_cap": dict(w=40.0, l=8.0),
+    "mos_cap": dict(w=20.0, l=8.0, fingers=20, rows=3),
 }
 
 GRID = 0.005
@@ -772,6 +773,159 @@ def build_tank():
     return b
 
 
+def spread(counts):
+    """unit order that spreads every leg evenly along a row"""
+    slots = [((i + 0.5) / n, k) for k, n in enumerate(counts) for i in range(n)]
+    return [k for _, k in sorted(slots)]
+
+
+def bands(y_low, y_high, count, gap=0.4):
+    height = (y_high - y_low - (count - 1) * gap) / count
+    return [(snap(y_low + i * (height + gap)), snap(y_low + i * (height + gap) + height))
+            for i in range(count)]
+
+
+def tail_legs(b, x_mid, y0, legs, tail="tail", bias="vbn", ground="vss"):
+    """mirror row at l 0.5 below a cascode row at l 0.15, each leg's units spread along both
+
+    legs holds (middle net, cascode gate net, mirror fingers, cascode fingers), with even
+    finger counts. Both rows have a dummy at each end and their own tap ring, the two rings
+    sharing one side. Returns the met2 lines of the bias, the cascode gates and the tail.
+    """
+    mirror, cascode = SIZE["mirror"], SIZE["cascode"]
+    count = len(legs)
+
+    # mirror row, gates below
+    gates = [(ground, "b", 0)]
+    columns = [ground, ground]
+    for k in spread([leg[2] // 2 for leg in legs]):
+        gates += [(bias, "b", 0)] * 2
+        columns += [legs[k][0], ground]
+    gates.append((ground, "b", 0))
+    columns.append(ground)
+    length_m = len(gates) * (mirror["l"] + SD) + SD
+    row_m = mos_row(b, snap(x_mid - length_m / 2), y0, mirror["w"], mirror["l"], gates)
+    tie_dummies(b, row_m, ground)
+    columns_m = columns
+
+    # cascode row, one gate lane a leg below it
+    y_c = snap(y0 + mirror["w"] + 2.29 + LANE * (count - 1))
+    gates = [(tail, "b", 0)]
+    columns = [tail, tail]
+    for k in spread([leg[3] // 2 for leg in legs]):
+        gates += [(legs[k][1], "b", k)] * 2
+        columns += [legs[k][0], tail]
+    gates.append((tail, "b", 0))
+    columns.append(tail)
+    length_c = len(gates) * (cascode["l"] + SD) + SD
+    row_c = mos_row(b, snap(x_mid - length_c / 2), y_c, cascode["w"], cascode["l"], gates)
+    tie_dummies(b, row_c, tail)
+    columns_c = columns
+
+    # rings, sharing the side between the rows
+    half = max(length_m, length_c) / 2 + 0.6
+    ring_m = tap_ring(b, x_mid - half, y0 - 1.18, x_mid + half, y0 + mirror["w"] + 0.7)
+    top_c = y_c + cascode["w"] + 1.4
+    ring_c = tap_ring(b, x_mid - half, ring_m[3], x_mid + half, top_c)
+
+    # mirror sources straight up to the shared side
+    for i, net in enumerate(columns_m):
+        if net == ground:
+            strip = row_m["strips"][i]
+            b.rect("m1", strip[0], strip[1], strip[2], y0 + mirror["w"] + 0.75)
+
+    # cascode drains onto a met1 bus above the row, met2 over it
+    bus_y = y_c + cascode["w"] + 0.3
+    for i, net in enumerate(columns_c):
+        if net == tail:
+            strip = row_c["strips"][i]
+            b.rect("m1", strip[0], strip[1], strip[2], bus_y + 0.5)
+    xc0, xc1 = row_c["x0"], row_c["x0"] + row_c["length"]
+    b.rect("m1", xc0, bus_y, xc1, bus_y + 0.5)
+    tail_line = b.rect("m2", xc0, bus_y, xc1, bus_y + 0.5)
+    b.cuts("via1", 0.15, 0.17, xc0 + 0.1, bus_y + 0.09, xc1 - 0.1, bus_y + 0.41)
+
+    # middle nodes: a bus a leg over each row, joined on met3
+    mirror_bands = bands(y0 + 0.2, y0 + mirror["w"] - 0.2, count)
+    cascode_bands = bands(y_c + 0.2, y_c + cascode["w"] - 0.2, count)
+    for k, leg in enumerate(legs):
+        net = leg[0]
+        low, high = mirror_bands[k]
+        column_bus(b, row_m, [i for i, n in enumerate(columns_m) if n == net], low, high,
+                   row_m["x0"], row_m["x0"] + row_m["length"])
+        c_low, c_high = cascode_bands[k]
+        column_bus(b, row_c, [i for i, n in enumerate(columns_c) if n == net], c_low, c_high,
+                   xc0, xc1)
+        x = snap(xc0 + (k + 0.5) * (xc1 - xc0) / count)
+        b.stack(x - 0.3, low, x + 0.3, high, "m2", "m3")
+        b.stack(x - 0.3, c_low, x + 0.3, c_high, "m2", "m3")
+        b.rect("m3", x - 0.3, low, x + 0.3, c_high)
+
+    # gate lines run out over the left side of the rings
+    left = x_mid - half - TAP - 1.0
+    lines = {bias: gate_line(b, row_m, bias, "b", 0, left, row_m["x0"] + row_m["length"])}
+    for k, leg in enumerate(legs):
+        lines[leg[1]] = gate_line(b, row_c, leg[1], "b", k, left, xc1)
+    return dict(lines=lines, tail=tail_line, rings=(ring_m, ring_c), left=left)
+
+
+def mos_cap(b, x0, y0, gate, ground="vss"):
+    """nfet_01v8 gate capacitor, rows of fingers each in a tap ring, the rings sharing sides
+
+    Returns the met2 strap joining the rows' gate lines, on the right of the rings.
+    """
+    size = SIZE["mos_cap"]
+    w, l, fingers, rows = size["w"], size["l"], size["fingers"], size["rows"]
+    length = fingers * (l + SD) + SD
+    pitch = w + 0.7 + 0.58 + 0.6 + TAP
+    right = x0 + length + 0.6 + TAP + 0.6
+    rings = []
+    for r in range(rows):
+        y = y0 + r * pitch
+        row = mos_row(b, x0, y, w, l, [(gate, "t", 0)] * fingers)
+        rings.append(tap_ring(b, x0 - 0.6, y - 0.7, x0 + length + 0.6, y + w + 0.58 + 0.6))
+        for strip in row["strips"]:
+            b.rect("m1", strip[0], y - 0.75, strip[2], strip[3])
+        gate_line(b, row, gate, "t", 0, x0, right + 1.0)
+    top = lane_y(row, "t", 0)
+    strap = b.rect("m2", right, lane_y(dict(w=w, y0=y0), "t", 0) - 0.2, right + 1.0, top + 0.2)
+    return dict(strap=strap, rings=rings)
+
+
+def build_tail_trial():
+    """stand-in for the tail: two legs, the filter string and one mos capacitor"""
+    b = Block("tail_trial")
+    legs = tail_legs(b, 0.0, 0.0, SIZE["trial_legs"])
+    for net, y in legs["lines"].items():
+        b.label(net, "m2", legs["left"] + 0.3, y)
+    tail = legs["tail"]
+    b.rect("m2", -0.5, tail[1], 0.5, tail[3] + 3.0)
+    b.label("tail", "m2", 0.0, tail[3] + 2.5)
+    ring_m, ring_c = legs["rings"]
+    b.label("vss", "m1", ring_m[0] + 0.2, (ring_m[1] + ring_c[3]) / 2)
+
+    # filter string to the right of the legs
+    flt = SIZE["filter"]
+    x_res = ring_m[2] + 3.0
+    first, last = res_high_po(b, x_res, 0.0, flt["l"], flt["segments"])
+    b.stack(*first, "m1", "m2")
+    b.stack(*last, "m1", "m2")
+    b.rect("m2", first[0], first[1], first[2], ring_c[3] + 2.0)
+    b.label("iref", "m2", (first[0] + first[2]) / 2, ring_c[3] + 1.5)
+
+    # mos capacitor on vref below
+    size = SIZE["mos_cap"]
+    height = size["rows"] * (size["w"] + 0.7 + 0.58 + 0.6 + TAP) + 2.0
+    cap = mos_cap(b, ring_m[0] + 0.6 + TAP, ring_m[1] - height, "vref")
+    strap = cap["strap"]
+    b.rect("m2", last[0], strap[3] - 0.6, last[2], last[3])
+    b.rect("m2", strap[0], strap[3] - 0.6, last[2], strap[3])
+    b.label("vref", "m2", (last[0] + last[2]) / 2, last[1] + 0.5)
+    upper = cap["rings"][-1]
+    b.rect("m1", ring_m[0], upper[3] - TAP, ring_m[0] + TAP, ring_m[1] + TAP)
+    return b
+
+
 BUILDERS = {}
 
 
@@ -941,6 +1095,7 @@ BUILDERS["core"] = build_core
 BUILDERS["drv_inv"] = build_drv_inv
 BUILDERS["drv_nand2"] = build_drv_nand2
 BUILDERS["tank"] = build_tank
+BUILDERS["tail_trial"] = build_tail_trial
 
 
 def main():
