@@ -15,7 +15,7 @@ SIZE = {
     "padding": 24.75,
     "bank_unit": 15.34,
     "bank_switch": dict(w=10.0, l=0.15, m=(6, 12, 24)),
-    "bank_resistor": dict(l=39.0, segments=4),
+    "bank_resistor": dict(l=39.0, segments=5),
     "bias_resistor": dict(l=2.0, segments=1),
     "varactor": dict(w=10.0, l=0.5, m=40),
     "inv": dict(wp=1.68, wn=0.84, l=0.15),
@@ -416,6 +416,168 @@ def res_high_po(b, x0, y0, l, segments=1, step=RES_PITCH):
     return heads[0][0], last
 
 
+def drop(b, x, y_top, y_rail, width=0.8):
+    """met3 from a met2 point down (or up) to a met2 rail, with via2 at both ends"""
+    half = width / 2
+    b.stack(x - half, y_top - half, x + half, y_top + half, "m2", "m3")
+    b.stack(x - half, y_rail - half, x + half, y_rail + half, "m2", "m3")
+    b.rect("m3", x - half, min(y_top, y_rail) - half, x + half, max(y_top, y_rail) + half)
+
+
+def rails(b, x0, x1, rows):
+    """horizontal met2 rails, rows of (net, y centre, height), labelled at the left end"""
+    centre = {}
+    for net, y, height in rows:
+        b.rect("m2", x0, y - height / 2, x1, y + height / 2)
+        b.label(net, "m2", x0 + 0.5, y)
+        centre[net] = y
+    return centre
+
+
+# core floorplan, um
+CORE_BUS = {"tankn": (0.2, 3.0), "tail": (3.6, 6.4), "tankp": (7.0, 9.8)}
+CORE_RAILS = [("vb", -13.7, 0.6), ("fcb", -14.7, 0.6), ("vdd", -15.9, 1.0), ("vss", -17.7, 1.4)]
+CORE_TOP = 53.0
+CORE_EDGE = 87.2
+
+
+def core_pair(b):
+    """pair on the axis, units of two fingers alternating a, b, a dummy at each end"""
+    size = SIZE["pair"]
+    w, l, units = size["w"], size["l"], size["m"]
+    gates = [("tail", "t", 0)]
+    columns = ["tail", "tail"]
+    for unit in range(units):
+        side_a = unit % 2 == 0
+        gates += [("gp", "t", 0) if side_a else ("gn", "t", 1)] * 2
+        columns += ["tankp" if side_a else "tankn", "tail"]
+    gates.append(("tail", "t", 0))
+    columns.append("tail")
+    length = len(gates) * (l + SD) + SD
+    x0 = snap(-length / 2)
+    row = mos_row(b, x0, 0.0, w, l, gates)
+
+    # tap ring, dummy gates tied to it
+    top = lane_y(row, "t", 1) + 0.165
+    opening = (x0 - 0.6, -0.7, -x0 + 0.6, snap(top + 0.52))
+    ring = tap_ring(b, *opening)
+    tie_dummies(b, row, "tail")
+
+    # drain and source buses
+    for net, (y_low, y_high) in CORE_BUS.items():
+        indices = [i for i, name in enumerate(columns) if name == net]
+        reach = {"tail": (x0, -x0), "tankp": (-20.2, 24.7), "tankn": (-24.7, 20.2)}[net]
+        column_bus(b, row, indices, y_low, y_high, *reach)
+    return row, ring
+
+
+def core_side(b, row, s):
+    """one half of the core beside the pair, s = -1 for the left (gp) and +1 for the right (gn)"""
+    gate, riser_net, cross_net = ("gp", "tankp", "tankn") if s < 0 else ("gn", "tankn", "tankp")
+    lane = 0 if s < 0 else 1
+    gate_y = gate_line(b, row, gate, "t", lane, row["x0"] * s, s * 45.0)
+
+    def x(a, c):
+        return (s * a, s * c)
+
+    # tank riser to the top edge
+    riser_low = CORE_BUS[riser_net][0]
+    xa, xc = x(18.6, 20.2)
+    b.stack(xa, riser_low, xc, riser_low + 1.4, "m2", "m4")
+    b.rect("m4", xa, riser_low, xc, CORE_TOP)
+    b.label(riser_net, "m4", s * 19.4, CORE_TOP - 0.5)
+
+    # cb, top plate from the other drain bus, bottom plate reached through a lip
+    cb = SIZE["cb"]
+    cap = mim(b, 25.0 if s > 0 else -25.0 - cb, 13.0, cb, cb, straps="v", join="b")
+    cross_low = CORE_BUS[cross_net][0]
+    xa, xc = x(23.3, 24.7)
+    b.stack(xa, cross_low, xc, cross_low + 1.4, "m2", "m4")
+    b.rect("m4", xa, cross_low, xc, cap["bar"][3])
+    bar = cap["bar"]
+    b.rect("m4", s * 23.3, bar[1], bar[0] if s > 0 else bar[2], bar[3])
+    xa, xc = x(21.5, 25.5)
+    b.rect("m3", xa, 9.9, xc, 13.0)
+    xa, xc = x(21.7, 23.4)
+    b.stack(xa, gate_y - 0.2, xc, gate_y + 0.2, "m2", "m3")
+
+    # ca beside cb, its top plate joined to a second lip of the cb plate
+    ca = SIZE["ca"]
+    outer_plate = cap["plate"][2] if s > 0 else cap["plate"][0]
+    xa, xc = x(abs(outer_plate), 66.5)
+    b.rect("m3", xa, 13.0, xc, 20.0)
+    tap_cap = mim(b, 68.5 if s > 0 else -68.5 - ca, 13.0, ca, ca, straps="h",
+                  join="l" if s > 0 else "r", join_width=2.0)
+    xa, xc = x(65.96, 66.4)
+    b.cuts("via3", 0.2, 0.2, xa, 14.6, xc, 19.7)
+    plate = tap_cap["plate"]
+    xa, xc = (plate[0], plate[0] + 4.8) if s < 0 else (plate[2] - 4.8, plate[2])
+    b.rect("m3", xa, CORE_RAILS[3][1], xc, plate[1] + 1.0)
+    b.stack(xa, CORE_RAILS[3][1] - 0.6, xc, CORE_RAILS[3][1] + 0.6, "m2", "m3")
+
+    # rb from the gate line to vb
+    rb = SIZE["rb"]
+    low, high = res_high_po(b, 30.0 if s > 0 else -30.35, -3.0, rb["l"], rb["segments"])
+    b.stack(high[0], high[1], high[2], high[3], "m1", "m2")
+    b.rect("m2", high[0], high[1], high[2], gate_y + 0.2)
+    b.stack(low[0], low[1], low[2], low[3], "m1", "m2")
+    middle = (low[0] + low[2]) / 2
+    b.rect("m2", low[0], -6.0, low[2], low[3])
+    drop(b, middle, -6.0, CORE_RAILS[0][1])
+
+    # fast-charge pfet in its own well and guard ring
+    fc = SIZE["fast_charge"]
+    length = fc["l"] + 2 * SD
+    x0 = 41.27 if s > 0 else -42.0
+    fet = mos_row(b, x0, -2.0, fc["w"], fc["l"], [("fcb", "b", 0)], pmos=True)
+    well = tap_ring(b, x0 - 0.6, -3.2, x0 + length + 0.6, fc["w"] - 2.0 + 0.6, ntap=True)
+    guard = tap_ring(b, well[0] - 0.2 - 0.5, well[1] - 0.2 - 0.5,
+                     well[2] + 0.2 + 0.5, well[3] + 0.2 + 0.5)
+    drain, source = (0, 1) if s < 0 else (1, 0)
+    dx0, dy0, dx1, dy1 = fet["strips"][drain]
+    b.cuts("via1", 0.15, 0.17, dx0 + 0.055, dy0 + 0.5, dx1 - 0.055, dy1 - 0.5)
+    b.rect("m2", dx0, dy0, dx1, gate_y + 0.2)
+    strip = fet["strips"][source]
+    if s < 0:
+        b.rect("m1", strip[0], 2.0, well[2] - TAP, 2.5)
+    else:
+        b.rect("m1", well[0] + TAP, 2.0, strip[2], 2.5)
+    pad = fet["pads"][0]["rect"]
+    b.cuts("via1", 0.15, 0.17, pad[0] + 0.09, pad[1] + 0.09, pad[2] - 0.09, pad[3] - 0.09)
+    pad_x = (pad[0] + pad[2]) / 2
+    b.rect("m2", pad_x - 0.2, -7.0, pad_x + 0.2, pad[3])
+    drop(b, pad_x, -7.0, CORE_RAILS[1][1])
+
+    # well and guard ring to the rails
+    for ring, net, dx in ((well, "vdd", 1.2), (guard, "vss", -1.2)):
+        xm = (ring[0] + ring[2]) / 2 + s * dx
+        b.cuts("via1", 0.15, 0.17, xm - 0.2, ring[1] + 0.09, xm + 0.2, ring[1] + TAP - 0.09)
+        b.rect("m2", xm - 0.2, -9.5 if net == "vdd" else -10.5, xm + 0.2, ring[1] + TAP)
+        rail = dict((name, y) for name, y, _ in CORE_RAILS)[net]
+        drop(b, xm, -9.5 if net == "vdd" else -10.5, rail)
+
+
+def build_core():
+    b = Block("core")
+    row, ring = core_pair(b)
+    for s in (-1, 1):
+        core_side(b, row, s)
+    b.label("gp", "m2", -44.5, lane_y(row, "t", 0))
+    b.label("gn", "m2", 44.5, lane_y(row, "t", 1))
+    rails(b, -CORE_EDGE, CORE_EDGE, CORE_RAILS)
+
+    # tail down the axis, pair ring to vss
+    b.stack(-1.0, CORE_BUS["tail"][0], 1.0, CORE_BUS["tail"][1], "m2", "m3")
+    bottom = CORE_RAILS[3][1] - CORE_RAILS[3][2] / 2
+    b.rect("m3", -1.0, bottom, 1.0, CORE_BUS["tail"][1])
+    b.label("tail", "m3", 0.0, bottom + 0.3)
+    for xm in (-10.0, 10.0):
+        b.cuts("via1", 0.15, 0.17, xm - 0.3, ring[1] + 0.09, xm + 0.3, ring[1] + TAP - 0.09)
+        b.rect("m2", xm - 0.3, -4.0, xm + 0.3, ring[1] + TAP)
+        drop(b, xm, -4.0, CORE_RAILS[3][1])
+    return b
+
+
 def cmos_frame(b, x0, x1, wn, wp):
     """rails, taps and n-well of a small logic cell, returns the diffusion rows"""
     tap_gap = 0.44
@@ -588,7 +750,7 @@ def tank_switch(b, bit, m, y0):
     return row, ring, gate_y
 
 
-def tank_bank_side(b, s, bit, units, y0, switch_y0, gate_y):
+def tank_bank_side(b, s, bit, units, y0, switch_y0):
     """bank units, lip and plate resistor of one bit on one side"""
     unit = SIZE["bank_unit"]
     columns, rows = units
@@ -605,9 +767,8 @@ def tank_bank_side(b, s, bit, units, y0, switch_y0, gate_y):
 
     # plate resistor, plate end under the bus, bias end to its lane
     res = SIZE["bank_resistor"]
-    segments = 5
     first = 17.3 if s > 0 else -17.65
-    plate_head, bias_head = res_high_po(b, first, bus + 1.3, res["l"], segments,
+    plate_head, bias_head = res_high_po(b, first, bus + 1.3, res["l"], res["segments"],
                                         step=-s * RES_PITCH)
     b.stack(*plate_head, "m1", "m2")
     b.stack(*bias_head, "m1", "m2")
@@ -627,7 +788,7 @@ def tank_outer_side(b, s):
 
     # coupling mim, straps joined on the spine
     cc = SIZE["coupling"]
-    cap = mim(b, TANK_CC_D if s > 0 else -TANK_CC_D - cc, -0.5 - cc, cc, cc, straps="h",
+    mim(b, TANK_CC_D if s > 0 else -TANK_CC_D - cc, -0.5 - cc, cc, cc, straps="h",
               join="l" if s > 0 else "r")
     b.rect("m3", s * 78.0, -66.7, s * 112.0, -63.6)
     b.label(vc, "m3", s * 95.0, -64.2)
@@ -742,7 +903,7 @@ def build_tank():
     sizes = SIZE["bank_switch"]["m"]
     rings = []
     for bit, plan in enumerate(TANK_BITS):
-        row, ring, gate_y = tank_switch(b, bit, sizes[bit], plan["switch"])
+        _, ring, gate_y = tank_switch(b, bit, sizes[bit], plan["switch"])
         rings.append(ring)
         lane = TANK_SW_LANES[bit]
         track = TANK_TRACK_TOP - 0.8 * TANK_TRACKS.index(f"sw{bit}")
@@ -751,7 +912,7 @@ def build_tank():
         b.stack(lane - 0.25, track - 0.25, lane + 0.25, track + 0.25, "m2", "m3")
         lanes[f"sw{bit}"].append(lane)
         for s in (-1, 1):
-            tank_bank_side(b, s, bit, plan["units"], plan["y0"], plan["switch"], gate_y)
+            tank_bank_side(b, s, bit, plan["units"], plan["y0"], plan["switch"])
             lanes[f"pbias{bit}"].append(TANK_BIAS_LANES[s][bit])
 
     # switch rings joined down the axis and to vss
@@ -869,7 +1030,7 @@ def tail_legs(b, x_mid, y0, legs, tail="tail", bias="vbn", ground="vss"):
     return dict(lines=lines, tail=tail_line, rings=(ring_m, ring_c), left=left)
 
 
-def mos_cap(b, x0, y0, gate, ground="vss"):
+def mos_cap(b, x0, y0, gate):
     """nfet_01v8 gate capacitor, rows of fingers each in a tap ring, the rings sharing sides
 
     Returns the met2 strap joining the rows' gate lines, on the right of the rings.
@@ -926,176 +1087,13 @@ def build_tail_trial():
     return b
 
 
-BUILDERS = {}
-
-
-def drop(b, x, y_top, y_rail, width=0.8):
-    """met3 from a met2 point down (or up) to a met2 rail, with via2 at both ends"""
-    half = width / 2
-    b.stack(x - half, y_top - half, x + half, y_top + half, "m2", "m3")
-    b.stack(x - half, y_rail - half, x + half, y_rail + half, "m2", "m3")
-    b.rect("m3", x - half, min(y_top, y_rail) - half, x + half, max(y_top, y_rail) + half)
-
-
-def rails(b, x0, x1, rows):
-    """horizontal met2 rails, rows of (net, y centre, height), labelled at the left end"""
-    centre = {}
-    for net, y, height in rows:
-        b.rect("m2", x0, y - height / 2, x1, y + height / 2)
-        b.label(net, "m2", x0 + 0.5, y)
-        centre[net] = y
-    return centre
-
-
-# core floorplan, um
-CORE_BUS = {"tankn": (0.2, 3.0), "tail": (3.6, 6.4), "tankp": (7.0, 9.8)}
-CORE_RAILS = [("vb", -13.7, 0.6), ("fcb", -14.7, 0.6), ("vdd", -15.9, 1.0), ("vss", -17.7, 1.4)]
-CORE_TOP = 53.0
-CORE_EDGE = 87.2
-
-
-def core_pair(b):
-    """pair on the axis, units of two fingers alternating a, b, a dummy at each end"""
-    size = SIZE["pair"]
-    w, l, units = size["w"], size["l"], size["m"]
-    gates = [("tail", "t", 0)]
-    columns = ["tail", "tail"]
-    for unit in range(units):
-        side_a = unit % 2 == 0
-        gates += [("gp", "t", 0) if side_a else ("gn", "t", 1)] * 2
-        columns += ["tankp" if side_a else "tankn", "tail"]
-    gates.append(("tail", "t", 0))
-    columns.append("tail")
-    length = len(gates) * (l + SD) + SD
-    x0 = snap(-length / 2)
-    row = mos_row(b, x0, 0.0, w, l, gates)
-
-    # tap ring, dummy gates tied to it
-    top = lane_y(row, "t", 1) + 0.165
-    opening = (x0 - 0.6, -0.7, -x0 + 0.6, snap(top + 0.52))
-    ring = tap_ring(b, *opening)
-    tie_dummies(b, row, "tail")
-
-    # drain and source buses
-    for net, (y_low, y_high) in CORE_BUS.items():
-        indices = [i for i, name in enumerate(columns) if name == net]
-        reach = {"tail": (x0, -x0), "tankp": (-20.2, 24.7), "tankn": (-24.7, 20.2)}[net]
-        column_bus(b, row, indices, y_low, y_high, *reach)
-    return row, ring
-
-
-def core_side(b, row, s):
-    """one half of the core beside the pair, s = -1 for the left (gp) and +1 for the right (gn)"""
-    gate, riser_net, cross_net = ("gp", "tankp", "tankn") if s < 0 else ("gn", "tankn", "tankp")
-    lane = 0 if s < 0 else 1
-    gate_y = gate_line(b, row, gate, "t", lane, row["x0"] * s, s * 45.0)
-
-    def x(a, c):
-        return (s * a, s * c)
-
-    # tank riser to the top edge
-    riser_low = CORE_BUS[riser_net][0]
-    xa, xc = x(18.6, 20.2)
-    b.stack(xa, riser_low, xc, riser_low + 1.4, "m2", "m4")
-    b.rect("m4", xa, riser_low, xc, CORE_TOP)
-    b.label(riser_net, "m4", s * 19.4, CORE_TOP - 0.5)
-
-    # cb, top plate from the other drain bus, bottom plate reached through a lip
-    cb = SIZE["cb"]
-    cap = mim(b, 25.0 if s > 0 else -25.0 - cb, 13.0, cb, cb, straps="v", join="b")
-    cross_low = CORE_BUS[cross_net][0]
-    xa, xc = x(23.3, 24.7)
-    b.stack(xa, cross_low, xc, cross_low + 1.4, "m2", "m4")
-    b.rect("m4", xa, cross_low, xc, cap["bar"][3])
-    bar = cap["bar"]
-    b.rect("m4", s * 23.3, bar[1], bar[0] if s > 0 else bar[2], bar[3])
-    xa, xc = x(21.5, 25.5)
-    b.rect("m3", xa, 9.9, xc, 13.0)
-    xa, xc = x(21.7, 23.4)
-    b.stack(xa, gate_y - 0.2, xc, gate_y + 0.2, "m2", "m3")
-
-    # ca beside cb, its top plate joined to a second lip of the cb plate
-    ca = SIZE["ca"]
-    outer_plate = cap["plate"][2] if s > 0 else cap["plate"][0]
-    xa, xc = x(abs(outer_plate), 66.5)
-    b.rect("m3", xa, 13.0, xc, 20.0)
-    tap_cap = mim(b, 68.5 if s > 0 else -68.5 - ca, 13.0, ca, ca, straps="h",
-                  join="l" if s > 0 else "r", join_width=2.0)
-    xa, xc = x(65.96, 66.4)
-    b.cuts("via3", 0.2, 0.2, xa, 14.6, xc, 19.7)
-    plate = tap_cap["plate"]
-    xa, xc = (plate[0], plate[0] + 4.8) if s < 0 else (plate[2] - 4.8, plate[2])
-    b.rect("m3", xa, CORE_RAILS[3][1], xc, plate[1] + 1.0)
-    b.stack(xa, CORE_RAILS[3][1] - 0.6, xc, CORE_RAILS[3][1] + 0.6, "m2", "m3")
-
-    # rb from the gate line to vb
-    rb = SIZE["rb"]
-    low, high = res_high_po(b, 30.0 if s > 0 else -30.35, -3.0, rb["l"], rb["segments"])
-    b.stack(high[0], high[1], high[2], high[3], "m1", "m2")
-    b.rect("m2", high[0], high[1], high[2], gate_y + 0.2)
-    b.stack(low[0], low[1], low[2], low[3], "m1", "m2")
-    middle = (low[0] + low[2]) / 2
-    b.rect("m2", low[0], -6.0, low[2], low[3])
-    drop(b, middle, -6.0, CORE_RAILS[0][1])
-
-    # fast-charge pfet in its own well and guard ring
-    fc = SIZE["fast_charge"]
-    length = fc["l"] + 2 * SD
-    x0 = 41.27 if s > 0 else -42.0
-    fet = mos_row(b, x0, -2.0, fc["w"], fc["l"], [("fcb", "b", 0)], pmos=True)
-    well = tap_ring(b, x0 - 0.6, -3.2, x0 + length + 0.6, fc["w"] - 2.0 + 0.6, ntap=True)
-    guard = tap_ring(b, well[0] - 0.2 - 0.5, well[1] - 0.2 - 0.5,
-                     well[2] + 0.2 + 0.5, well[3] + 0.2 + 0.5)
-    drain, source = (0, 1) if s < 0 else (1, 0)
-    dx0, dy0, dx1, dy1 = fet["strips"][drain]
-    b.cuts("via1", 0.15, 0.17, dx0 + 0.055, dy0 + 0.5, dx1 - 0.055, dy1 - 0.5)
-    b.rect("m2", dx0, dy0, dx1, gate_y + 0.2)
-    sx0, sy0, sx1, sy1 = fet["strips"][source]
-    if s < 0:
-        b.rect("m1", sx0, 2.0, well[2] - TAP, 2.5)
-    else:
-        b.rect("m1", well[0] + TAP, 2.0, sx1, 2.5)
-    pad = fet["pads"][0]["rect"]
-    b.cuts("via1", 0.15, 0.17, pad[0] + 0.09, pad[1] + 0.09, pad[2] - 0.09, pad[3] - 0.09)
-    pad_x = (pad[0] + pad[2]) / 2
-    b.rect("m2", pad_x - 0.2, -7.0, pad_x + 0.2, pad[3])
-    drop(b, pad_x, -7.0, CORE_RAILS[1][1])
-
-    # well and guard ring to the rails
-    for ring, net, dx in ((well, "vdd", 1.2), (guard, "vss", -1.2)):
-        xm = (ring[0] + ring[2]) / 2 + s * dx
-        b.cuts("via1", 0.15, 0.17, xm - 0.2, ring[1] + 0.09, xm + 0.2, ring[1] + TAP - 0.09)
-        b.rect("m2", xm - 0.2, -9.5 if net == "vdd" else -10.5, xm + 0.2, ring[1] + TAP)
-        rail = dict((name, y) for name, y, _ in CORE_RAILS)[net]
-        drop(b, xm, -9.5 if net == "vdd" else -10.5, rail)
-
-
-def build_core():
-    b = Block("core")
-    row, ring = core_pair(b)
-    for s in (-1, 1):
-        core_side(b, row, s)
-    b.label("gp", "m2", -44.5, lane_y(row, "t", 0))
-    b.label("gn", "m2", 44.5, lane_y(row, "t", 1))
-    rails(b, -CORE_EDGE, CORE_EDGE, CORE_RAILS)
-
-    # tail down the axis, pair ring to vss
-    b.stack(-1.0, CORE_BUS["tail"][0], 1.0, CORE_BUS["tail"][1], "m2", "m3")
-    bottom = CORE_RAILS[3][1] - CORE_RAILS[3][2] / 2
-    b.rect("m3", -1.0, bottom, 1.0, CORE_BUS["tail"][1])
-    b.label("tail", "m3", 0.0, bottom + 0.3)
-    for xm in (-10.0, 10.0):
-        b.cuts("via1", 0.15, 0.17, xm - 0.3, ring[1] + 0.09, xm + 0.3, ring[1] + TAP - 0.09)
-        b.rect("m2", xm - 0.3, -4.0, xm + 0.3, ring[1] + TAP)
-        drop(b, xm, -4.0, CORE_RAILS[3][1])
-    return b
-
-
-BUILDERS["core"] = build_core
-BUILDERS["drv_inv"] = build_drv_inv
-BUILDERS["drv_nand2"] = build_drv_nand2
-BUILDERS["tank"] = build_tank
-BUILDERS["tail_trial"] = build_tail_trial
+BUILDERS = {
+    "core": build_core,
+    "drv_inv": build_drv_inv,
+    "drv_nand2": build_drv_nand2,
+    "tank": build_tank,
+    "tail_trial": build_tail_trial,
+}
 
 
 def main():

@@ -45,12 +45,12 @@ def main():
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     cell = layout.cell(args.cell) if args.cell else layout.top_cells()[0]
-    box = cell.dbbox().enlarged(2.0, 2.0)
+    box = cell.dbbox()
+    box = box.enlarged(0.02 * box.width(), 0.02 * box.width())
     height = int(args.width * box.height() / max(box.width(), 1e-9))
-    view.zoom_box(box)
     out = pathlib.Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(out), args.width, max(height, 100))
+    view.save_image_with_options(str(out), args.width, max(height, 100), 0, 1, 0, box, False)
     print(out)
 
 
