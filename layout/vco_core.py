@@ -22,9 +22,18 @@ SIZE = {
     "nand": dict(wp=1.68, wn=1.68, l=0.15),
     "mirror": dict(w=11.0, l=0.5),
     "cascode": dict(w=9.24, l=0.15),
-    "trial_legs": [("ma", "ga", 8, 4), ("mb", "gb", 4, 2)],
+    "legs": [("mlb", "glb", 28, 14), ("ml1", "gl1", 4, 2), ("ml2", "gl2", 8, 4),
+             ("mhb", "ghb", 56, 28), ("mh1", "gh1", 8, 4), ("mh2", "gh2", 16, 8)],
+    "ref_mirror": dict(w=4.0, l=0.5),
+    "ref_cascode": dict(w=1.68, l=0.15),
+    "rref": dict(l=21.6, segments=2),
+    "rcas": dict(l=11.1, segments=2),
     "filter": dict(l=398.0, segments=20),
-    "mos_cap": dict(w=20.0, l=8.0, fingers=20, rows=3),
+    "switch_on": dict(w=2.0, l=0.15),
+    "switch_off": dict(w=1.0, l=0.15),
+    "vbn_cap": dict(w=10.0, l=10.0, fingers=2),
+    "vcas_cap": dict(w=10.0, l=8.0, fingers=8),
+    "vref_cap": dict(w=10.0, l=8.0, fingers=8),
 }
 
 GRID = 0.005
@@ -557,8 +566,8 @@ def core_side(b, row, s):
         drop(b, xm, -9.5 if net == "vdd" else -10.5, rail)
 
 
-def build_core():
-    b = Block("core")
+def build_core(labels=True):
+    b = Block("core", labels)
     row, ring = core_pair(b)
     for s in (-1, 1):
         core_side(b, row, s)
@@ -667,8 +676,8 @@ def build_drv_inv(labels=True):
     return b
 
 
-def build_drv_nand2():
-    b = Block("drv_nand2")
+def build_drv_nand2(labels=True):
+    b = Block("drv_nand2", labels)
     size = SIZE["nand"]
     l = size["l"]
     frame = cmos_frame(b, -1.0, 2.2, size["wn"], size["wp"])
@@ -897,8 +906,8 @@ def cmos_rows(wn, wp):
     return (snap(ty0), snap(ty0 + TAP))
 
 
-def build_tank():
-    b = Block("tank")
+def build_tank(labels=True):
+    b = Block("tank", labels)
     lanes = {net: [] for net in TANK_TRACKS}
     sizes = SIZE["bank_switch"]["m"]
     rings = []
@@ -1030,60 +1039,264 @@ def tail_legs(b, x_mid, y0, legs, tail="tail", bias="vbn", ground="vss"):
     return dict(lines=lines, tail=tail_line, rings=(ring_m, ring_c), left=left)
 
 
-def mos_cap(b, x0, y0, gate):
-    """nfet_01v8 gate capacitor, rows of fingers each in a tap ring, the rings sharing sides
-
-    Returns the met2 strap joining the rows' gate lines, on the right of the rings.
-    """
-    size = SIZE["mos_cap"]
-    w, l, fingers, rows = size["w"], size["l"], size["fingers"], size["rows"]
+def mos_cap(b, x0, y0, gate, size):
+    """nfet_01v8 gate capacitor, one row of fingers in a tap ring, gate line out to the right"""
+    w, l, fingers = size["w"], size["l"], size["fingers"]
     length = fingers * (l + SD) + SD
-    pitch = w + 0.7 + 0.58 + 0.6 + TAP
     right = x0 + length + 0.6 + TAP + 0.6
-    rings = []
-    for r in range(rows):
-        y = y0 + r * pitch
-        row = mos_row(b, x0, y, w, l, [(gate, "t", 0)] * fingers)
-        rings.append(tap_ring(b, x0 - 0.6, y - 0.7, x0 + length + 0.6, y + w + 0.58 + 0.6))
-        for strip in row["strips"]:
-            b.rect("m1", strip[0], y - 0.75, strip[2], strip[3])
-        gate_line(b, row, gate, "t", 0, x0, right + 1.0)
-    top = lane_y(row, "t", 0)
-    strap = b.rect("m2", right, lane_y(dict(w=w, y0=y0), "t", 0) - 0.2, right + 1.0, top + 0.2)
-    return dict(strap=strap, rings=rings)
+    row = mos_row(b, x0, y0, w, l, [(gate, "t", 0)] * fingers)
+    ring = tap_ring(b, x0 - 0.6, y0 - 0.7, x0 + length + 0.6, y0 + w + 0.58 + 0.6)
+    for strip in row["strips"]:
+        b.rect("m1", strip[0], y0 - 0.75, strip[2], strip[3])
+    y = gate_line(b, row, gate, "t", 0, x0, right + 1.0)
+    return dict(line=y, right=snap(right + 0.5), ring=ring)
 
 
-def build_tail_trial():
-    """stand-in for the tail: two legs, the filter string and one mos capacitor"""
-    b = Block("tail_trial")
-    legs = tail_legs(b, 0.0, 0.0, SIZE["trial_legs"])
-    for net, y in legs["lines"].items():
-        b.label(net, "m2", legs["left"] + 0.3, y)
-    tail = legs["tail"]
-    b.rect("m2", -0.5, tail[1], 0.5, tail[3] + 3.0)
-    b.label("tail", "m2", 0.0, tail[3] + 2.5)
-    ring_m, ring_c = legs["rings"]
-    b.label("vss", "m1", ring_m[0] + 0.2, (ring_m[1] + ring_c[3]) / 2)
+# tail floorplan, um; the rails run along the top edge
+TAIL_RAILS = [("band1", -1.0, 0.6), ("band2", -2.0, 0.6), ("hp", -3.0, 0.6), ("en", -4.0, 0.6),
+              ("iref", -5.0, 0.6), ("vbn", -6.0, 0.6), ("vcas", -7.0, 0.6), ("vref", -8.0, 0.6),
+              ("vdd", -9.2, 1.0), ("vss", -10.8, 1.4)]
+TAIL_EDGE = 122.0
+TAIL_LOGIC_Y = -18.0
+TAIL_SWITCH_Y = -31.8
+TAIL_LANE_TOP = -34.0
+TAIL_INV_X = -79.4
+TAIL_NAND_X = -101.6
+TAIL_SWITCH_X = -57.5
+TAIL_TRACKS = ["en_n", "en_on", "hp_n", "hp_on", "lp1_n", "lp1_on", "lp2_n", "lp2_on",
+               "hp1_n", "hp1_on", "hp2_n", "hp2_on"]
 
-    # filter string to the right of the legs
+# leg enables: inverters (in, out), nands (a, b, out), switches (line, on gate, off gate)
+TAIL_INVERTERS = [("en", "en_n"), ("en_n", "en_on"), ("hp_n", "hp_on"), ("lp1_n", "lp1_on"),
+                  ("lp2_n", "lp2_on"), ("hp1_n", "hp1_on"), ("hp2_n", "hp2_on")]
+TAIL_NANDS = [("en_on", "hp", "hp_n"), ("en_on", "band1", "lp1_n"), ("en_on", "band2", "lp2_n"),
+              ("hp_on", "band1", "hp1_n"), ("hp_on", "band2", "hp2_n")]
+TAIL_SWITCHES = [("glb", "en_on", "en_n"), ("gl1", "lp1_on", "lp1_n"), ("gl2", "lp2_on", "lp2_n"),
+                 ("ghb", "hp_on", "hp_n"), ("gh1", "hp1_on", "hp1_n"), ("gh2", "hp2_on", "hp2_n")]
+
+
+def logic_row(b, cell, x_first, pitch, count, y):
+    """abutting copies of a logic cell, rails run on past the left end with supply drops"""
+    for i in range(count):
+        b.merge(cell, x_first - i * pitch, y)
+    left = x_first - (count - 1) * pitch - 1.0
+    size = SIZE["inv"] if pitch < 3.0 else SIZE["nand"]
+    vdd_low, vdd_high = cmos_rows(size["wn"], size["wp"])
+    b.rect("m1", left - 2.6, y - 0.07, left, y + TAP + 0.07)
+    b.rect("m1", left - 1.2, y + vdd_low - 0.07, left, y + vdd_high + 0.07)
+    pin_drop(b, left - 2.1, y + TAP / 2, rail_y(TAIL_RAILS, "vss"))
+    pin_drop(b, left - 0.75, y + (vdd_low + vdd_high) / 2, rail_y(TAIL_RAILS, "vdd"))
+
+
+def tail_enables(b, lanes, left):
+    """enable logic, its track channel and the cascode gate switches left of the legs"""
+    pins = []
+    y = TAIL_LOGIC_Y
+
+    # inverter row and nand row side by side
+    inv, nand = SIZE["inv"], SIZE["nand"]
+    logic_row(b, build_drv_inv(labels=False), TAIL_INV_X, 2.4, len(TAIL_INVERTERS), y)
+    logic_row(b, build_drv_nand2(labels=False), TAIL_NAND_X, 3.2, len(TAIL_NANDS), y)
+    gate_inv = TAP + 0.44 + inv["wn"] + 0.31 + 0.165
+    p_inv = TAP + 0.44 + inv["wn"] + 1.01 + inv["wp"] / 2
+    for i, (net_in, net_out) in enumerate(TAIL_INVERTERS):
+        x = TAIL_INV_X - 2.4 * i
+        pins += [(net_in, x - 0.435, y + gate_inv), (net_out, x + 0.585, y + p_inv)]
+    gate_nand = TAP + 0.44 + nand["wn"] + 0.31 + 0.165
+    p_nand = TAP + 0.44 + nand["wn"] + 1.01 + nand["wp"] / 2
+    for j, (net_a, net_b, net_out) in enumerate(TAIL_NANDS):
+        x = TAIL_NAND_X - 3.2 * j
+        pins += [(net_a, x - 0.435, y + gate_nand), (net_b, x + 1.635, y + gate_nand),
+                 (net_out, x + 0.585, y + p_nand)]
+
+    # switch pairs: on switch from vcas, off switch to vss, sharing the line node
+    on, off = SIZE["switch_on"], SIZE["switch_off"]
+    ys = TAIL_SWITCH_Y
+    xs = [snap(TAIL_SWITCH_X - 2.6 * (p + 1)) for p in range(len(TAIL_SWITCHES))]
+    for x, (line, gate_on, gate_off) in zip(xs, TAIL_SWITCHES):
+        x_off = x + on["l"] + 2 * SD + 0.27
+        row_on = mos_row(b, x, ys, on["w"], on["l"], [(gate_on, "t", 1)])
+        row_off = mos_row(b, x_off, ys + on["w"] - off["w"], off["w"], off["l"],
+                          [(gate_off, "t", 1)])
+        b.rect("nsdm", x - IMPLANT, ys - IMPLANT, x_off + row_off["length"] + IMPLANT,
+               ys + on["w"] + IMPLANT)
+        for row, net in ((row_on, gate_on), (row_off, gate_off)):
+            pad = row["pads"][0]
+            pins.append((net, (pad["rect"][0] + pad["rect"][2]) / 2, pad["via_y"]))
+
+        # line node
+        middle = ys + on["w"] - off["w"] / 2
+        strip_on, strip_off = row_on["strips"][1], row_off["strips"][0]
+        b.rect("m1", strip_on[0], middle - 0.3, strip_off[2], middle + 0.3)
+        bridge = (strip_on[0] + strip_off[2]) / 2
+        lane = lanes[line]
+        pin_drop(b, bridge, middle, lane)
+        b.rect("m2", bridge - 0.3, lane - 0.2, left, lane + 0.2)
+
+        # vcas source down to the collector line, vss source down to the ring
+        strip = row_on["strips"][0]
+        b.rect("m1", strip[0], ys - 1.15, strip[2], strip[3])
+        b.cuts("via1", 0.15, 0.17, strip[0] + 0.055, ys - 1.1, strip[2] - 0.055, ys - 0.7)
+        strip = row_off["strips"][1]
+        b.rect("m1", strip[0], ys - 1.7, strip[2], strip[3])
+    x_vcas = xs[-1] - 0.8
+    b.rect("m2", x_vcas - 0.4, ys - 1.15, xs[0] + 0.3, ys - 0.65)
+    drop(b, x_vcas, ys - 0.9, rail_y(TAIL_RAILS, "vcas"))
+    ring = tap_ring(b, x_vcas - 1.0, ys - 1.6, xs[0] + 2.35, ys + 3.8)
+    pin_drop(b, ring[2] - TAP / 2, ys + 1.0, rail_y(TAIL_RAILS, "vss"))
+
+    # every pin to its rail or its channel track
+    spans = {}
+    for net, x, y_pin in pins:
+        if net in TAIL_TRACKS:
+            y_track = snap(y - 1.0 - 0.8 * TAIL_TRACKS.index(net))
+            pin_drop(b, x, y_pin, y_track)
+            spans.setdefault(net, []).append(x)
+        else:
+            pin_drop(b, x, y_pin, rail_y(TAIL_RAILS, net))
+    for net, xs_net in spans.items():
+        y_track = snap(y - 1.0 - 0.8 * TAIL_TRACKS.index(net))
+        b.rect("m2", min(xs_net) - 0.3, y_track - 0.2, max(xs_net) + 0.3, y_track + 0.2)
+
+
+def tail_reference(b):
+    """reference diode with its cascode, rcas, rref and the vbn capacitor, right of the legs"""
+    mirror, cascode = SIZE["ref_mirror"], SIZE["ref_cascode"]
+    x, y = 56.0, -22.0
+    row_m = mos_row(b, x, y, mirror["w"], mirror["l"], [("vbn", "t", 0)])
+    x_c = x + mirror["l"] + 2 * SD + 0.6
+    row_c = mos_row(b, x_c, y, cascode["w"], cascode["l"], [("vcas", "b", 1)])
+    b.rect("nsdm", x - IMPLANT, y - IMPLANT, x_c + row_c["length"] + IMPLANT,
+           y + mirror["w"] + IMPLANT)
+    ring = tap_ring(b, x - 0.6, y - 2.0, x_c + cascode["l"] + 2 * SD + 0.6, y + mirror["w"] + 1.0)
+
+    # nref bridge, diode from the cascode drain to the mirror gate, source to the ring
+    drain_m, source_c = row_m["strips"][1], row_c["strips"][0]
+    b.rect("m1", drain_m[0], y + 0.5, source_c[2], y + 1.1)
+    pad = row_m["pads"][0]["rect"]
+    drain_c = row_c["strips"][1]
+    b.rect("m1", drain_c[0], drain_c[1], drain_c[2], pad[3])
+    b.rect("m1", pad[0], pad[1], drain_c[2], pad[3])
+    strip = row_m["strips"][0]
+    b.rect("m1", strip[0], y - 2.05, strip[2], strip[3])
+    pin_drop(b, (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2, rail_y(TAIL_RAILS, "vbn"))
+    gate = row_c["pads"][0]
+    pin_drop(b, (gate["rect"][0] + gate["rect"][2]) / 2, gate["via_y"],
+             rail_y(TAIL_RAILS, "vcas"))
+    pin_drop(b, ring[2] - 0.4, ring[3] - TAP / 2, rail_y(TAIL_RAILS, "vss"))
+
+    # rcas from vcas to vbn, rref from iref to vcas
+    for name, x_res, y_res, ends in (("rcas", 62.0, -24.0, ("vcas", "vbn")),
+                                      ("rref", 68.0, -27.5, ("iref", "vcas"))):
+        res = SIZE[name]
+        heads = res_high_po(b, x_res, y_res, res["l"], res["segments"])
+        for head, net in zip(heads, ends):
+            pin_drop(b, (head[0] + head[2]) / 2, (head[1] + head[3]) / 2,
+                     rail_y(TAIL_RAILS, net))
+
+    # vbn capacitor
+    cap = mos_cap(b, 74.0, -26.0, "vbn", SIZE["vbn_cap"])
+    drop(b, cap["right"], cap["line"], rail_y(TAIL_RAILS, "vbn"))
+    pin_drop(b, 76.0, cap["ring"][3] - TAP / 2, rail_y(TAIL_RAILS, "vss"))
+
+
+def build_tail(labels=True):
+    b = Block("tail", labels)
+    rails(b, -TAIL_EDGE, TAIL_EDGE, TAIL_RAILS)
+
+    # legs on the axis, the top cascode lane just under the switch row
+    size = SIZE["mirror"]
+    legs = SIZE["legs"]
+    y_cascode = TAIL_LANE_TOP + BAR_GAP + BAR / 2
+    y0 = snap(y_cascode - size["w"] - 2.29 - LANE * (len(legs) - 1))
+    parts = tail_legs(b, 0.0, y0, legs)
+    lanes = {leg[1]: parts["lines"][leg[1]] for leg in legs}
+    left = parts["left"]
+
+    # tail up the axis
+    tail = parts["tail"]
+    b.stack(-1.0, tail[1], 1.0, tail[3], "m2", "m3")
+    b.rect("m3", -1.0, tail[1], 1.0, 0.0)
+    b.label("tail", "m3", 0.0, -0.5)
+
+    # vbn gate line to its rail, rings to vss
+    vbn_y = parts["lines"]["vbn"]
+    b.rect("m2", -51.4, vbn_y - 0.2, left, vbn_y + 0.2)
+    drop(b, -51.0, vbn_y, rail_y(TAIL_RAILS, "vbn"))
+    ring_c = parts["rings"][1]
+    for s in (-1, 1):
+        pin_drop(b, s * 30.0, ring_c[3] - TAP / 2, rail_y(TAIL_RAILS, "vss"))
+
+    tail_enables(b, lanes, left)
+    tail_reference(b)
+
+    # vcas capacitor right of the legs
+    cap = mos_cap(b, 52.0, -43.0, "vcas", SIZE["vcas_cap"])
+    drop(b, cap["right"], cap["line"], rail_y(TAIL_RAILS, "vcas"))
+    pin_drop(b, 110.0, cap["ring"][3] - TAP / 2, rail_y(TAIL_RAILS, "vss"))
+
+    # vref filter below the legs: the string on the right, its capacitor on the left
+    ring_m = parts["rings"][0]
+    cap = mos_cap(b, -70.0, ring_m[1] - 3.0 - SIZE["vref_cap"]["w"] - 1.79, "vref",
+                  SIZE["vref_cap"])
+    drop(b, -24.0, cap["line"], rail_y(TAIL_RAILS, "vref"))
+    pin_drop(b, -40.0, cap["ring"][3] - TAP / 2, rail_y(TAIL_RAILS, "vss"))
     flt = SIZE["filter"]
-    x_res = ring_m[2] + 3.0
-    first, last = res_high_po(b, x_res, 0.0, flt["l"], flt["segments"])
+    height = flt["l"] / flt["segments"] + 2 * RES_HEAD
+    first, last = res_high_po(b, 5.0, ring_m[1] - 3.0 - height, flt["l"], flt["segments"])
     b.stack(*first, "m1", "m2")
-    b.stack(*last, "m1", "m2")
-    b.rect("m2", first[0], first[1], first[2], ring_c[3] + 2.0)
-    b.label("iref", "m2", (first[0] + first[2]) / 2, ring_c[3] + 1.5)
+    b.rect("m2", first[0], first[1], first[2], cap["line"] + 0.2)
+    b.rect("m2", cap["right"], cap["line"] - 0.2, first[2], cap["line"] + 0.2)
+    pin_drop(b, (last[0] + last[2]) / 2, (last[1] + last[3]) / 2, rail_y(TAIL_RAILS, "iref"))
+    return b
 
-    # mos capacitor on vref below
-    size = SIZE["mos_cap"]
-    height = size["rows"] * (size["w"] + 0.7 + 0.58 + 0.6 + TAP) + 2.0
-    cap = mos_cap(b, ring_m[0] + 0.6 + TAP, ring_m[1] - height, "vref")
-    strap = cap["strap"]
-    b.rect("m2", last[0], strap[3] - 0.6, last[2], last[3])
-    b.rect("m2", strap[0], strap[3] - 0.6, last[2], strap[3])
-    b.label("vref", "m2", (last[0] + last[2]) / 2, last[1] + 0.5)
-    upper = cap["rings"][-1]
-    b.rect("m1", ring_m[0], upper[3] - TAP, ring_m[0] + TAP, ring_m[1] + TAP)
+
+# top floorplan, um: block origins and the trunks beside the core
+TOP_TANK_Y = 164.5
+TOP_TAIL_Y = -19.9
+TOP_LINK = (52.0, 54.0)
+TOP_TRUNKS = [("vss", -89.5), ("vdd", -91.0), ("vcas", -92.5), ("vref", -94.0),
+              ("vss", 89.5), ("vdd", 91.0), ("band1", 92.5), ("band2", 94.0)]
+TOP_PORTS = [("vtune", "tank", -120.0), ("band0", "tank", -120.0), ("band1", "tank", -120.0),
+             ("band2", "tank", -120.0), ("vb", "core", -86.0), ("fcb", "core", -86.0),
+             ("iref", "tail", -121.0), ("vbn", "tail", -121.0), ("en", "tail", -121.0),
+             ("hp", "tail", -121.0), ("vdd", "tail", -121.0), ("vss", "tail", -121.0)]
+
+
+def build_vco_core():
+    b = Block("vco_core")
+    for block, y in ((build_core(labels=False), 0.0), (build_tank(labels=False), TOP_TANK_Y),
+                     (build_tail(labels=False), TOP_TAIL_Y)):
+        b.cell.add(gdstk.Reference(block.cell, (0.0, y)))
+
+    # tank nodes: core risers to the tank spines on met4, one link a side
+    for s in (-1, 1):
+        b.rect("m4", s * 18.6, TOP_LINK[0], s * TANK_SPINE[1], TOP_LINK[1])
+        b.rect("m4", s * TANK_SPINE[0], TOP_LINK[0], s * TANK_SPINE[1], TOP_TANK_Y - 98.0)
+
+    # tail from the core down to the tail block
+    b.rect("m3", -1.0, TOP_TAIL_Y - 0.5, 1.0, CORE_RAILS[3][1] - 0.5)
+
+    # trunks from the tank rails to the tail rails, core supplies tapped on the way
+    tank_rails = {net: y + TOP_TANK_Y for net, y, _ in TANK_RAILS}
+    tank_rails["vcas"] = tank_rails["vbank"]
+    core_rails = {net: (y, height) for net, y, height in CORE_RAILS}
+    for net, x in TOP_TRUNKS:
+        drop(b, x, tank_rails[net], rail_y(TAIL_RAILS, net) + TOP_TAIL_Y)
+        if net in core_rails:
+            y, height = core_rails[net]
+            xa, xc = sorted((x + (0.4 if x > 0 else -0.4), CORE_EDGE if x > 0 else -CORE_EDGE))
+            b.rect("m2", xa, y - height / 2, xc, y + height / 2)
+            b.stack(x - 0.4, y - 0.4, x + 0.4, y + 0.4, "m2", "m3")
+
+    # ports
+    for s, net in ((-1, "tankp"), (1, "tankn")):
+        b.label(net, "m4", s * sum(TANK_SPINE) / 2, TOP_TANK_Y + TANK_TOP - 0.5)
+    origins = {"tank": (TANK_RAILS, TOP_TANK_Y), "core": (CORE_RAILS, 0.0),
+               "tail": (TAIL_RAILS, TOP_TAIL_Y)}
+    for net, block, x in TOP_PORTS:
+        table, y = origins[block]
+        b.label(net, "m2", x, rail_y(table, net) + y)
     return b
 
 
@@ -1092,7 +1305,8 @@ BUILDERS = {
     "drv_inv": build_drv_inv,
     "drv_nand2": build_drv_nand2,
     "tank": build_tank,
-    "tail_trial": build_tail_trial,
+    "tail": build_tail,
+    "vco_core": build_vco_core,
 }
 
 
