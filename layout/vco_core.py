@@ -1118,6 +1118,8 @@ def tail_enables(b, lanes, left):
         row_on = mos_row(b, x, ys, on["w"], on["l"], [(gate_on, "t", 1)])
         row_off = mos_row(b, x_off, ys + on["w"] - off["w"], off["w"], off["l"],
                           [(gate_off, "t", 1)])
+
+        # one nsdm over both, because the step between their implants fails nsdm.1 (0.38)
         b.rect("nsdm", x - IMPLANT, ys - IMPLANT, x_off + row_off["length"] + IMPLANT,
                ys + on["w"] + IMPLANT)
         for row, net in ((row_on, gate_on), (row_off, gate_off)):
@@ -1166,6 +1168,8 @@ def tail_reference(b):
     row_m = mos_row(b, x, y, mirror["w"], mirror["l"], [("vbn", "t", 0)])
     x_c = x + mirror["l"] + 2 * SD + 0.6
     row_c = mos_row(b, x_c, y, cascode["w"], cascode["l"], [("vcas", "b", 1)])
+
+    # one nsdm over both devices, as for the switch pairs
     b.rect("nsdm", x - IMPLANT, y - IMPLANT, x_c + row_c["length"] + IMPLANT,
            y + mirror["w"] + IMPLANT)
     ring = tap_ring(b, x - 0.6, y - 2.0, x_c + cascode["l"] + 2 * SD + 0.6, y + mirror["w"] + 1.0)
