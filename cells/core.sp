@@ -3,8 +3,8 @@
 .subckt core tankp tankn gp gn tail vb fcb vdd vss
 * pair: lp 3.7 ua/um is gm/id 17, hp 9.7 ua/um is gm/id 13 (nfet_01v8_L0p25.csv);
 * l 0.25 gives gm/gds near 70 where l 0.15 gives 23
-xm1 tankp gp tail vss sky130_fd_pr__nfet_01v8 w=300 l=0.25 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
-xm2 tankn gn tail vss sky130_fd_pr__nfet_01v8 w=300 l=0.25 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
+xm1 tankp gp tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 m=30 ad=1.45 as=1.55 pd=10.29 ps=10.98
+xm2 tankn gn tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 m=30 ad=1.45 as=1.55 pd=10.29 ps=10.98
 
 * taps, 3 pf cb and 0.67 pf ca give n = 1.40 with the pair's cgg
 xcbp tankn gp sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
