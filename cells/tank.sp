@@ -1,6 +1,6 @@
 * kaivo tank: ac-coupled varactors and 3-bit band bank
 
-.subckt tank tankp tankn vcp vcn vtune vref vbank band0 band1 band2 vdd vss
+.subckt tank tankp tankn vcp vcn vtune vref vbank vplate band0 band1 band2 vdd vss
 * varactor coupling, 8 pf keeps most of the swing on the varactor
 xccp tankp vcp sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
 xccn tankn vcn sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
@@ -28,11 +28,16 @@ xdrv1b band1_n sw1 vdd vss drv_inv
 xdrv2a band2 band2_n vdd vss drv_inv
 xdrv2b band2_n sw2 vdd vss drv_inv
 
-* plate bias: 0 v when on and about 1 v (the tail's cascode line) when off, so an
-* off switch sees neither a forward junction nor more than 1.98 v gate to drain
-xpb0 sw0 pbias0 vbank vss drv_inv
-xpb1 sw1 pbias1 vbank vss drv_inv
-xpb2 sw2 pbias2 vbank vss drv_inv
+* plate bias: vplate (0.1 to 0.25 v) when on, so the gate at vdd stays within 1.98 v of
+* its plates at ff_cold, and about 1 v (the tail's cascode line) when off, so an off switch
+* sees neither a forward junction nor more than 1.98 v gate to drain. the pull-downs are
+* written out because their body must stay on vss
+xpb0p pbias0 sw0 vbank vbank sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xpb0n pbias0 sw0 vplate vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpb1p pbias1 sw1 vbank vbank sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xpb1n pbias1 sw1 vplate vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpb2p pbias2 sw2 vbank vbank sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xpb2n pbias2 sw2 vplate vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * bit 0: one 0.48 pf unit a side. the switch is sized for q above 30 at 2.2 ghz, 60 um
 * a unit giving about 6 ohm at 1.62 v of gate drive
