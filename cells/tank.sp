@@ -1,24 +1,29 @@
 * kaivo tank: ac-coupled varactors and 3-bit band bank
 
 .subckt tank tankp tankn vcp vcn vtune vref vbank vplate band0 band1 band2 vdd vss
-* varactor coupling, 8 pf keeps most of the swing on the varactor
-xccp tankp vcp sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
-xccn tankn vcn sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
+* varactor coupling, 4 pf against the 800 um varactor. the varactor takes about half the
+* swing at vtune 0.2 v, which keeps the frequency step between the modes small, and the
+* branch still spans 1.38 pf a side
+xccp tankp vcp sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+xccn tankn vcn sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * inversion-mode varactors: source and drain on the coupled node, gate on vtune, well at
 * vdd. c falls monotonically as vtune rises, with no minimum for the swing to cross, where
 * the accumulation connection would need vref near 1.6 v at the hp swing
-xvarp vcp vtune vcp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=40 ad=1.45 as=1.52 pd=10.29 ps=10.8
-xvarn vcn vtune vcn vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=40 ad=1.45 as=1.52 pd=10.29 ps=10.8
+xvarp vcp vtune vcp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=80 ad=1.45 as=1.49 pd=10.29 ps=10.55
+xvarn vcn vtune vcn vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=80 ad=1.45 as=1.49 pd=10.29 ps=10.55
 
-* varactor bias, 3 kohm from the reference. their noise sets most of the bias noise,
-* while they load the tank by about 3% of the inductor's loss
-xrvp vcp vref vss sky130_fd_pr__res_high_po w=0.35 l=2
-xrvn vcn vref vss sky130_fd_pr__res_high_po w=0.35 l=2
+* varactor bias, 0.8 kohm from the reference as two 1.6 kohm in parallel. their loss,
+* about 15% of the inductor's at band 0 and vtune 1.6 v, holds the hp swing near 1.1 v
+* now that the varactor's own q is above 100
+xrvpa vcp vref vss sky130_fd_pr__res_high_po w=0.35 l=0.65
+xrvpb vcp vref vss sky130_fd_pr__res_high_po w=0.35 l=0.65
+xrvna vcn vref vss sky130_fd_pr__res_high_po w=0.35 l=0.65
+xrvnb vcn vref vss sky130_fd_pr__res_high_po w=0.35 l=0.65
 
-* padding to place the top band, 1.24 pf a side
-xcfp tankp vss sky130_fd_pr__cap_mim_m3_1 w=24.75 l=24.75
-xcfn tankn vss sky130_fd_pr__cap_mim_m3_1 w=24.75 l=24.75
+* padding to place the top band, 0.78 pf a side
+xcfp tankp vss sky130_fd_pr__cap_mim_m3_1 w=19.59 l=19.59
+xcfn tankn vss sky130_fd_pr__cap_mim_m3_1 w=19.59 l=19.59
 
 * band drivers
 xdrv0a band0 band0_n vdd vss drv_inv
@@ -39,33 +44,33 @@ xpb1n pbias1 sw1 vplate vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 
 xpb2p pbias2 sw2 vbank vbank sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xpb2n pbias2 sw2 vplate vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* bit 0: one 0.48 pf unit a side. the switch is sized for q above 30 at 2.2 ghz, 60 um
-* a unit giving about 6 ohm at 1.62 v of gate drive
-xc0p tankp p0p sky130_fd_pr__cap_mim_m3_1 w=15.34 l=15.34
-xc0n tankn p0n sky130_fd_pr__cap_mim_m3_1 w=15.34 l=15.34
-xsw0 p0p sw0 p0n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=6 ad=1.45 as=1.93 pd=10.29 ps=13.72
+* bit 0: one 0.51 pf unit a side. the switch is sized for q above 30 at 2.2 ghz at ss_hot
+* with the plates at 0.25 v: 140 um a unit reads 9.2 ohm there, q 31
+xc0p tankp p0p sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
+xc0n tankn p0n sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
+xsw0 p0p sw0 p0n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=14 ad=1.45 as=1.66 pd=10.29 ps=11.76
 xr0p p0p pbias0 vss sky130_fd_pr__res_high_po w=0.35 l=39
 xr0n p0n pbias0 vss sky130_fd_pr__res_high_po w=0.35 l=39
 
 * bit 1: two units a side
-xc1pa tankp p1p sky130_fd_pr__cap_mim_m3_1 w=15.34 l=15.34
-xc1pb tankp p1p sky130_fd_pr__cap_mim_m3_1 w=15.34 l=15.34
-xc1na tankn p1n sky130_fd_pr__cap_mim_m3_1 w=15.34 l=15.34
-xc1nb tankn p1n sky130_fd_pr__cap_mim_m3_1 w=15.34 l=15.34
-xsw1 p1p sw1 p1n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=12 ad=1.45 as=1.69 pd=10.29 ps=12.01
+xc1pa tankp p1p sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
+xc1pb tankp p1p sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
+xc1na tankn p1n sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
+xc1nb tankn p1n sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
+xsw1 p1p sw1 p1n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=28 ad=1.45 as=1.55 pd=10.29 ps=11.03
 xr1p p1p pbias1 vss sky130_fd_pr__res_high_po w=0.35 l=39
 xr1n p1n pbias1 vss sky130_fd_pr__res_high_po w=0.35 l=39
 
 * bit 2: four units a side
-xc2pa tankp p2p sky130_fd_pr__cap_mim_m3_1 w=15.34 l=15.34
-xc2pb tankp p2p sky130_fd_pr__cap_mim_m3_1 w=15.34 l=15.34
-xc2pc tankp p2p sky130_fd_pr__cap_mim_m3_1 w=15.34 l=15.34
-xc2pd tankp p2p sky130_fd_pr__cap_mim_m3_1 w=15.34 l=15.34
-xc2na tankn p2n sky130_fd_pr__cap_mim_m3_1 w=15.34 l=15.34
-xc2nb tankn p2n sky130_fd_pr__cap_mim_m3_1 w=15.34 l=15.34
-xc2nc tankn p2n sky130_fd_pr__cap_mim_m3_1 w=15.34 l=15.34
-xc2nd tankn p2n sky130_fd_pr__cap_mim_m3_1 w=15.34 l=15.34
-xsw2 p2p sw2 p2n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=24 ad=1.45 as=1.57 pd=10.29 ps=11.15
+xc2pa tankp p2p sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
+xc2pb tankp p2p sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
+xc2pc tankp p2p sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
+xc2pd tankp p2p sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
+xc2na tankn p2n sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
+xc2nb tankn p2n sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
+xc2nc tankn p2n sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
+xc2nd tankn p2n sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
+xsw2 p2p sw2 p2n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=56 ad=1.45 as=1.5 pd=10.29 ps=10.66
 xr2p p2p pbias2 vss sky130_fd_pr__res_high_po w=0.35 l=39
 xr2n p2n pbias2 vss sky130_fd_pr__res_high_po w=0.35 l=39
 .ends tank
