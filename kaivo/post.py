@@ -15,8 +15,13 @@ FINAL_WINDOW = 30e-9
 WAKE_TIME = 150e-9
 WAKE_WINDOW = 20e-9
 SWITCH_EDGES = (200e-9, 400e-9)
+STEP_EDGE = 110e-9
 BANDS = range(8)
 TUNE_POINTS = (0.2, 0.9, 1.6)
+STAIR_HOLD = 120e-9
+STAIR_DWELL = 50e-9
+STAIR_WINDOW = 25e-9
+STAIR_LEVELS = tuple(round(0.2 + 0.1 * step, 1) for step in range(15))
 
 
 def report(name, value):
@@ -87,6 +92,18 @@ def modeswitch(folder):
     report("t_switch_hp_to_lp_ns", times[0] * 1e9)
     report("t_switch_lp_to_hp_ns", times[1] * 1e9)
     report("t_switch_ns", waveform.worst(times, "max") * 1e9)
+
+    # step run: hp until the edge, lp to the end
+    t, columns = load(folder, "modeswitch_step.dat")
+    vout = column(columns, "vout", "modeswitch_step.dat")
+    if t[-1] < STEP_EDGE + 2 * FINAL_WINDOW:
+        raise WaveformError(f"modeswitch_step.dat ends at {t[-1]:.4g} s, too soon after the "
+                            f"hp edge at {STEP_EDGE:.4g} s")
+    high = waveform.frequency(t, vout, STEP_EDGE - FINAL_WINDOW, STEP_EDGE)
+    low = waveform.frequency(t, vout, t[-1] - FINAL_WINDOW, t[-1])
+    report("f_step_hp_mhz", high / 1e6)
+    report("f_step_lp_mhz", low / 1e6)
+    report("f_step_mhz", abs(high - low) / 1e6)
 
 
 def largest_peak(t, v, t_from, t_to):
@@ -162,7 +179,47 @@ def wake(folder):
     report("f_change_peak_mhz", waveform.worst(np.abs(track - at_wake), "max") / 1e6)
 
 
-BENCHES = {"osc": osc, "startup": startup, "modeswitch": modeswitch, "coverage": coverage, "wake": wake}
+def level_name(volts):
+    return f"{round(volts, 2):g}".replace(".", "p")
+
+
+def slope(folder):
+    """Tuning slope between the steps of the staircase, against the varactor's own bias.
+
+    The varactor nodes and VREF share the charge that each step pushes through the
+    varactors, and VREF's filter returns it over microseconds. Each step is therefore
+    taken as the change of VTUNE less the change of the varactor nodes' mean.
+    """
+    t, columns = load(folder, "slope.dat")
+    vtank = column(columns, "vtank", "slope.dat")
+    tune = column(columns, "vt", "slope.dat")
+    node = column(columns, "vc", "slope.dat")
+    ends = STAIR_HOLD + STAIR_DWELL * np.arange(len(STAIR_LEVELS))
+    if t[-1] < ends[-1] - 1e-12:
+        raise WaveformError(f"slope.dat ends at {t[-1]:.4g} s, before the last step ends at {ends[-1]:.4g} s")
+    rest = mean_over(t, node, 0.2 * EN_EDGE, 0.9 * EN_EDGE)
+
+    frequencies, shifts = [], []
+    for level, end in zip(STAIR_LEVELS, ends):
+        applied = mean_over(t, tune, end - STAIR_WINDOW, end)
+        if abs(applied - level) > 5e-3:
+            raise WaveformError(f"vtune reads {applied:.3f} V where the step is {level} V")
+        frequencies.append(waveform.frequency(t, vtank, end - STAIR_WINDOW, end))
+        shifts.append(mean_over(t, node, end - STAIR_WINDOW, end) - rest)
+    frequencies, shifts = np.array(frequencies), np.array(shifts)
+    effective = np.array(STAIR_LEVELS) - shifts
+    slopes = np.diff(frequencies) / np.diff(effective)
+
+    for level, frequency in zip(STAIR_LEVELS, frequencies):
+        report(f"f_{level_name(level)}_mhz", frequency / 1e6)
+    for low, high, value in zip(STAIR_LEVELS[:-1], STAIR_LEVELS[1:], slopes):
+        report(f"slope_{level_name((low + high) / 2)}_mhz_v", value / 1e6)
+    report("slope_max_mhz_v", waveform.worst(slopes, "max") / 1e6)
+    report("vc_shift_max_mv", waveform.worst(np.abs(shifts), "max") * 1e3)
+
+
+BENCHES = {"osc": osc, "startup": startup, "modeswitch": modeswitch, "coverage": coverage, "wake": wake,
+           "slope": slope}
 
 
 def main(argv=None):

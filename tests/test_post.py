@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kaivo.post import monotonic, overlap, startup
+from kaivo.post import (EN_EDGE, STAIR_DWELL, STAIR_HOLD, STAIR_LEVELS, modeswitch, monotonic,
+                        overlap, slope, startup)
 from kaivo.waveform import WaveformError
 
 CASES = Path(__file__).parent / "cases"
@@ -76,3 +77,98 @@ def test_startup_without_vref_fails():
     folder = write_startup(CASES / "startup" / "no_vref", 0, columns=("vout",))
     with pytest.raises(WaveformError, match="no column vref"):
         startup(folder)
+
+
+# modeswitch figures from a synthetic run: an envelope that halves at 200 ns and doubles
+# back at 400 ns with a 10 ns time constant, then a step run at 400 mhz in hp and 390 mhz
+# in lp from 110 ns
+
+TAU = 10e-9
+
+
+def write_wave(path, t, vout):
+    lines = [" time vout"] + [f" {time:.9e} {value:.9e}" for time, value in zip(t, vout)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_modeswitch(folder, f_high=400e6, f_low=390e6, step=True):
+    folder.mkdir(parents=True, exist_ok=True)
+    t = np.arange(0, 600e-9, 0.1e-9)
+    amplitude = np.where(t < 200e-9, 0.4, 0.2 + 0.2 * np.exp(-(t - 200e-9) / TAU))
+    amplitude = np.where(t < 400e-9, amplitude, 0.4 - 0.2 * np.exp(-(t - 400e-9) / TAU))
+    write_wave(folder / "modeswitch.dat", t, amplitude * np.sin(2 * np.pi * 400e6 * t))
+    if step:
+        t = np.arange(0, 220e-9, 0.05e-9)
+        frequency = np.where(t < 110e-9, f_high, f_low)
+        phase = 2 * np.pi * np.concatenate(([0], np.cumsum(frequency[:-1] * np.diff(t))))
+        write_wave(folder / "modeswitch_step.dat", t, 0.4 * np.sin(phase))
+    return folder
+
+
+def test_modeswitch_settling_and_step(capsys):
+    modeswitch(write_modeswitch(CASES / "modeswitch" / "step"))
+    printed = figures(capsys.readouterr().out)
+    assert printed["t_switch_hp_to_lp_ns"] == pytest.approx(TAU * np.log(10) * 1e9, abs=1.5)
+    assert printed["t_switch_lp_to_hp_ns"] == pytest.approx(TAU * np.log(5) * 1e9, abs=1.5)
+    assert printed["f_step_hp_mhz"] == pytest.approx(400, abs=0.05)
+    assert printed["f_step_lp_mhz"] == pytest.approx(390, abs=0.05)
+    assert printed["f_step_mhz"] == pytest.approx(10, abs=0.05)
+
+
+def test_modeswitch_step_is_a_magnitude(capsys):
+    modeswitch(write_modeswitch(CASES / "modeswitch" / "rising", f_high=390e6, f_low=400e6))
+    printed = figures(capsys.readouterr().out)
+    assert printed["f_step_hp_mhz"] == pytest.approx(390, abs=0.05)
+    assert printed["f_step_mhz"] == pytest.approx(10, abs=0.05)
+
+
+def test_modeswitch_without_step_run_fails():
+    with pytest.raises(WaveformError, match="modeswitch_step.dat"):
+        modeswitch(write_modeswitch(CASES / "modeswitch" / "no_step", step=False))
+
+
+def test_modeswitch_garbled_step_run_fails():
+    folder = write_modeswitch(CASES / "modeswitch" / "garbled")
+    (folder / "modeswitch_step.dat").write_text(" time vout\n 0 0.1\n 1e-10 abc\n")
+    with pytest.raises(WaveformError, match="not a number"):
+        modeswitch(folder)
+
+
+# slope figures from a synthetic staircase: f rises 300 mhz/v with vtune less the varactor
+# node's shift, and the node climbs 5 mv a step
+
+SLOPE = 300e6
+NODE_STEP = 5e-3
+
+
+def write_slope(folder, columns=("vtank", "vt", "vc")):
+    folder.mkdir(parents=True, exist_ok=True)
+    t = np.arange(0, 820e-9 + 1e-12, 0.025e-9)
+    step = np.clip(np.floor((t - STAIR_HOLD) / STAIR_DWELL) + 1, 0, len(STAIR_LEVELS) - 1)
+    vt = 0.2 + 0.1 * step
+    vc = 1.4 + NODE_STEP * step * (t > EN_EDGE)
+    frequency = 1.8e9 + SLOPE * (vt - (vc - 1.4))
+    phase = 2 * np.pi * np.concatenate(([0], np.cumsum(frequency[:-1] * np.diff(t))))
+    data = {"vtank": 0.5 * np.sin(phase), "vt": vt, "vc": vc}
+    lines = [" time " + " ".join(columns)]
+    lines += [f" {row[0]:.9e} " + " ".join(f"{value:.9e}" for value in row[1:])
+              for row in zip(t, *(data[name] for name in columns))]
+    (folder / "slope.dat").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_slope_against_the_varactor_bias(capsys):
+    slope(write_slope(CASES / "slope" / "stair"))
+    printed = figures(capsys.readouterr().out)
+    assert printed["f_0p2_mhz"] == pytest.approx(1860, abs=0.1)
+    assert printed["f_1p6_mhz"] == pytest.approx(1860 + 300 * (1.4 - 14 * NODE_STEP), abs=0.1)
+    for low in STAIR_LEVELS[:-1]:
+        name = f"slope_{round(low + 0.05, 2):g}".replace(".", "p") + "_mhz_v"
+        assert printed[name] == pytest.approx(300, rel=2e-3)
+    assert printed["slope_max_mhz_v"] == pytest.approx(300, rel=2e-3)
+    assert printed["vc_shift_max_mv"] == pytest.approx(14 * NODE_STEP * 1e3, abs=0.05)
+
+
+def test_slope_without_node_fails():
+    with pytest.raises(WaveformError, match="no column vc"):
+        slope(write_slope(CASES / "slope" / "no_node", columns=("vtank", "vt")))
