@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= osc
 CORNER ?= tt
 
-.PHONY: all vco sim test check tables signoff startup-check crossings wake plots clean
+.PHONY: all vco sim test check tables signoff startup-check crossings wake slope plots clean
 
 all: tables check
 
@@ -44,3 +44,7 @@ crossings:
 
 wake:
 	$(PYTHON) tools/wake.py --record doc/wake.rst --plot doc/plots/wake_tt.png
+
+# outside ci, about an hour on 3 cores
+slope:
+	$(PYTHON) tools/slope.py --record doc/slope.rst
