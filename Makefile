@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= osc
 CORNER ?= tt
 
-.PHONY: all vco sim test check tables signoff startup-check crossings settling pushing plots clean
+.PHONY: all vco sim test check tables signoff startup-check crossings settling pushing slope plots clean
 
 all: tables check
 
@@ -47,3 +47,7 @@ settling:
 
 pushing:
 	$(PYTHON) tools/pushing.py --record doc/pushing.rst
+
+# outside ci, about an hour on 3 cores
+slope:
+	$(PYTHON) tools/slope.py --record doc/slope.rst
