@@ -11,19 +11,20 @@ SIZE = {
     "ca": 18.15,
     "rb": dict(l=7.1, segments=1),
     "fast_charge": dict(w=8.0, l=0.15),
-    "coupling": 63.1,
-    "padding": 24.75,
-    "bank_unit": 15.34,
-    "bank_switch": dict(w=10.0, l=0.15, m=(6, 12, 24)),
+    "coupling": 44.7,
+    "padding": 19.59,
+    "bank_unit": 15.82,
+    "bank_switch": dict(w=10.0, l=0.15, m=(14, 28, 56)),
     "bank_resistor": dict(l=39.0, segments=5),
-    "bias_resistor": dict(l=2.0, segments=1),
-    "varactor": dict(w=10.0, l=0.5, m=40),
+    "bias_resistor": dict(l=0.65, parallel=2),
+    "varactor": dict(w=10.0, l=0.5, m=80, rows=2),
+    "plate_divider": dict(top=552.0, top_segments=9, bottom=50.0),
     "inv": dict(wp=1.68, wn=0.84, l=0.15),
     "nand": dict(wp=1.68, wn=1.68, l=0.15),
-    "mirror": dict(w=11.0, l=0.5),
-    "cascode": dict(w=9.24, l=0.15),
-    "legs": [("mlb", "glb", 28, 14), ("ml1", "gl1", 4, 2), ("ml2", "gl2", 8, 4),
-             ("mhb", "ghb", 56, 28), ("mh1", "gh1", 8, 4), ("mh2", "gh2", 16, 8)],
+    "lp_legs": dict(mirror=dict(w=11.0, l=0.5), cascode=dict(w=9.24, l=0.15),
+                    legs=[("mlb", "glb", 28, 14), ("ml1", "gl1", 4, 2), ("ml2", "gl2", 8, 4)]),
+    "hp_legs": dict(mirror=dict(w=9.0, l=0.5), cascode=dict(w=7.56, l=0.15),
+                    legs=[("mhb", "ghb", 56, 28), ("mh1", "gh1", 8, 4), ("mh2", "gh2", 16, 8)]),
     "ref_mirror": dict(w=4.0, l=0.5),
     "ref_cascode": dict(w=1.68, l=0.15),
     "rref": dict(l=21.6, segments=2),
@@ -72,7 +73,7 @@ WELL = 0.2
 # mim
 MIM_PLATE = 0.14
 MIM_VIA_INSET = 0.3
-MIM_STRAP = 3.0
+MIM_STRAP = 6.0
 
 # res_high_po
 RES_W = 0.35
@@ -516,7 +517,7 @@ def core_side(b, row, s):
     xa, xc = x(abs(outer_plate), 66.5)
     b.rect("m3", xa, 13.0, xc, 20.0)
     tap_cap = mim(b, 68.5 if s > 0 else -68.5 - ca, 13.0, ca, ca, straps="h",
-                  join="l" if s > 0 else "r", join_width=2.0)
+                  join="l" if s > 0 else "r", join_width=2.0, pitch=3.0)
     xa, xc = x(65.96, 66.4)
     b.cuts("via3", 0.2, 0.2, xa, 14.6, xc, 19.7)
     plate = tap_cap["plate"]
@@ -659,7 +660,9 @@ def m1_column(b, li):
     return b.rect("m1", x - 0.13, low - 0.06, x + 0.13, high + 0.06)
 
 
-def build_drv_inv(labels=True):
+def build_drv_inv(labels=True, plate=False):
+    """the inverter, or with plate set the plate-bias stage, whose nfet source is left off
+    the p-tap on its own met1 column"""
     b = Block("drv_inv", labels)
     size = SIZE["inv"]
     l = size["l"]
@@ -668,7 +671,10 @@ def build_drv_inv(labels=True):
     p = cmos_diffusion(b, 0.0, *frame["p"], l, ["c", "c"], pmos=True)
     pad = cmos_gate(b, SD, l, frame, -0.6)
     b.label("in", "m1", (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2)
-    li_strap(b, n[0], 0.0, n[0][3])
+    if plate:
+        m1_column(b, n[0])
+    else:
+        li_strap(b, n[0], 0.0, n[0][3])
     li_strap(b, p[0], p[0][1], frame["top"] - 0.2)
     li_strap(b, n[1], n[1][1], p[1][3])
     out = m1_column(b, b.rect("li", n[1][0], n[1][1], n[1][2], p[1][3]))
@@ -708,10 +714,10 @@ TANK_BITS = [
     dict(units=(2, 1), y0=-34.68, switch=-33.5),
     dict(units=(2, 2), y0=-70.2, switch=-59.0),
 ]
-TANK_BANK_D = 22.0
-TANK_LIP_D = 18.8
-TANK_SPINE = (54.2, 56.2)
-TANK_CC_D = 57.5
+TANK_BANK_D = 29.0
+TANK_LIP_D = 25.8
+TANK_SPINE = (62.2, 64.2)
+TANK_CC_D = 65.5
 TANK_TOP = 4.7
 TANK_EDGE = 122.0
 TANK_SW_LANES = (-1.25, -0.35, 0.55)
@@ -720,7 +726,7 @@ TANK_TRACKS = ["sw0", "sw1", "sw2", "pbias0", "pbias1", "pbias2"]
 TANK_TRACK_TOP = -61.2
 TANK_ROW_BIAS = -71.65
 TANK_ROW_BAND = -77.45
-TANK_RAILS = [("band0", -100.0, 0.6), ("band1", -101.0, 0.6), ("band2", -102.0, 0.6),
+TANK_RAILS = [("vplate", -99.0, 0.6), ("band0", -100.0, 0.6), ("band1", -101.0, 0.6), ("band2", -102.0, 0.6),
               ("vbank", -103.0, 0.6), ("vtune", -104.0, 0.6), ("vref", -105.0, 0.6),
               ("vdd", -106.2, 1.0), ("vss", -107.8, 1.4)]
 
@@ -776,7 +782,7 @@ def tank_bank_side(b, s, bit, units, y0, switch_y0):
 
     # plate resistor, plate end under the bus, bias end to its lane
     res = SIZE["bank_resistor"]
-    first = 17.3 if s > 0 else -17.65
+    first = TANK_LIP_D - 1.5 if s > 0 else -TANK_LIP_D + 1.15
     plate_head, bias_head = res_high_po(b, first, bus + 1.3, res["l"], res["segments"],
                                         step=-s * RES_PITCH)
     b.stack(*plate_head, "m1", "m2")
@@ -792,56 +798,75 @@ def tank_bank_side(b, s, bit, units, y0, switch_y0):
 
 
 def tank_outer_side(b, s):
-    """coupling mim, varactor, bias resistor and padding mim of one side"""
+    """coupling mim, varactor, bias resistors and padding mim of one side"""
     vc = "vcp" if s < 0 else "vcn"
 
-    # coupling mim, straps joined on the spine
+    # coupling mim, straps joined on the spine, bottom plate reached through a lip below
     cc = SIZE["coupling"]
-    mim(b, TANK_CC_D if s > 0 else -TANK_CC_D - cc, -0.5 - cc, cc, cc, straps="h",
-              join="l" if s > 0 else "r")
-    b.rect("m3", s * 78.0, -66.7, s * 112.0, -63.6)
-    b.label(vc, "m3", s * 95.0, -64.2)
+    cc_low = -0.5 - cc
+    mim(b, TANK_CC_D if s > 0 else -TANK_CC_D - cc, cc_low, cc, cc, straps="h",
+        join="l" if s > 0 else "r")
+    lip = (cc_low - 3.1, cc_low)
+    b.rect("m3", s * 78.0, lip[0], s * 114.6, lip[1])
+    b.label(vc, "m3", s * 95.0, lip[0] + 0.5)
 
-    # varactor, every column on the coupled node, gates on vtune below
+    # varactor as two rows in one well, every column on the coupled node, gates on vtune below
     var = SIZE["varactor"]
-    fingers = var["m"]
+    fingers = var["m"] // var["rows"]
     gates = [(vc, "b", 0)] + [("vtune", "b", 0)] * fingers + [(vc, "b", 0)]
     length = len(gates) * (var["l"] + SD) + SD
     x0 = 72.0 if s > 0 else -72.0 - length
-    y0 = -82.0
-    row = mos_row(b, x0, y0, var["w"], var["l"], gates, pmos=True)
-    tie_dummies(b, row, vc)
-    well = tap_ring(b, x0 - 0.6, y0 - 1.2, x0 + length + 0.6, y0 + var["w"] + 0.6, ntap=True)
+    y0 = -75.0
+    step = var["w"] + 1.5
+    rows = [mos_row(b, x0, y0 + k * step, var["w"], var["l"], gates, pmos=True)
+            for k in range(var["rows"])]
+    top = y0 + (var["rows"] - 1) * step + var["w"]
+    well = tap_ring(b, x0 - 0.6, y0 - 1.2, x0 + length + 0.6, top + 0.6, ntap=True)
     guard = tap_ring(b, well[0] - 0.7, well[1] - 0.7, well[2] + 0.7, well[3] + 0.7)
-    column_bus(b, row, range(len(gates) + 1), y0 + 0.2, y0 + var["w"] - 0.2, x0, x0 + length)
-    for d in (80.0, 89.0, 98.0):
-        b.rect("m2", s * d - 0.5, y0 + 1.0, s * d + 0.5, -65.6)
-        b.stack(s * d - 0.5, -66.5, s * d + 0.5, -65.2, "m2", "m3")
-    vtune_y = lane_y(row, "b", 0)
-    gate_line(b, row, "vtune", "b", 0, x0, x0 + length)
     drop_x = s * 70.5
-    b.rect("m2", drop_x, vtune_y - 0.2, x0 if s > 0 else x0 + length, vtune_y + 0.2)
-    drop(b, drop_x, vtune_y, rail_y(TANK_RAILS, "vtune"))
+    for row in rows:
+        tie_dummies(b, row, vc)
+        low = row["y0"] + 0.2
+        column_bus(b, row, range(len(gates) + 1), low, row["y0"] + var["w"] - 0.2, x0,
+                   x0 + length)
+        for d in (80.0, 89.0, 98.0):
+            b.stack(s * d - 0.5, low + 0.2, s * d + 0.5, low + 1.4, "m2", "m3")
+        vtune_y = lane_y(row, "b", 0)
+        gate_line(b, row, "vtune", "b", 0, x0, x0 + length)
+        b.rect("m2", drop_x, vtune_y - 0.2, x0 if s > 0 else x0 + length, vtune_y + 0.2)
+        drop(b, drop_x, vtune_y, rail_y(TANK_RAILS, "vtune"))
+    for d in (80.0, 89.0, 98.0):
+        b.rect("m3", s * d - 0.5, y0 + 0.4, s * d + 0.5, lip[0] + 0.5)
     for ring, net, d in ((well, "vdd", 75.0), (guard, "vss", 78.0)):
         b.cuts("via1", 0.15, 0.17, s * d - 0.2, ring[1] + 0.09, s * d + 0.2, ring[1] + TAP - 0.09)
         b.rect("m2", s * d - 0.2, -88.0, s * d + 0.2, ring[1] + TAP)
         drop(b, s * d, -88.0, rail_y(TANK_RAILS, net))
 
-    # varactor bias resistor from the coupled node to vref
+    # varactor bias, resistors in parallel from the coupled node to vref
     rv = SIZE["bias_resistor"]
-    low, high = res_high_po(b, 109.65 if s > 0 else -110.0, -80.0, rv["l"], rv["segments"])
+    y_res = -60.0
+    xs = [111.0 + k * RES_PITCH for k in range(rv["parallel"])]
+    if s < 0:
+        xs = [-x - RES_W for x in xs]
+    ends = [res_high_po(b, x, y_res, rv["l"]) for x in xs]
+    for index in (0, 1):
+        heads = [end[index] for end in ends]
+        b.rect("m1", min(h[0] for h in heads), heads[0][1], max(h[2] for h in heads),
+               heads[0][3])
+    low, high = ends[0]
+    x_res = (low[0] + low[2]) / 2
     b.stack(*high, "m1", "m2")
-    b.rect("m2", high[0], high[1], high[2], -66.0)
-    b.stack(s * 109.825 - 0.4, -66.5, s * 109.825 + 0.4, -65.7, "m2", "m3")
+    b.rect("m2", high[0], high[1], high[2], lip[0] + 0.9)
+    b.stack(x_res - 0.4, lip[0] + 0.1, x_res + 0.4, lip[0] + 0.9, "m2", "m3")
     b.stack(*low, "m1", "m2")
     b.rect("m2", low[0], -88.0, low[2], low[3])
-    drop(b, s * 109.825, -88.0, rail_y(TANK_RAILS, "vref"))
+    drop(b, x_res, -88.0, rail_y(TANK_RAILS, "vref"))
 
-    # padding mim to vss
+    # padding mim to vss, next to the spine
     cf = SIZE["padding"]
-    pad_x0 = TANK_BANK_D if s > 0 else -TANK_BANK_D - cf
-    join_gap = TANK_SPINE[0] - (TANK_BANK_D + cf) - MIM_PLATE
-    padding = mim_array(b, pad_x0, -73.2 - cf, cf, 1, 1, "r" if s > 0 else "l", join_gap=join_gap)
+    inner = TANK_SPINE[0] - 0.5 - MIM_PLATE - cf
+    pad_x0 = inner if s > 0 else -inner - cf
+    padding = mim_array(b, pad_x0, -73.2 - cf, cf, 1, 1, "r" if s > 0 else "l", join_gap=0.5)
     plate = padding["plate"]
     xa, xc = (plate[0], plate[0] + 5.0) if s > 0 else (plate[2] - 5.0, plate[2])
     vss_y = rail_y(TANK_RAILS, "vss")
@@ -857,10 +882,12 @@ def tank_outer_side(b, s):
 def tank_drivers(b, lanes):
     """band drivers in one row and plate-bias inverters on vbank in a row above"""
     inverter = build_drv_inv(labels=False)
+    stage = build_drv_inv(labels=False, plate=True)
     size = SIZE["inv"]
     gate_y = TAP + 0.44 + size["wn"] + 0.31 + 0.165
     out_y = 3.5
     risers = {}
+    sources = []
 
     # band row: a0 b0 a1 b1 a2 b2
     for k in range(3):
@@ -874,16 +901,24 @@ def tank_drivers(b, lanes):
         risers[f"sw{k}"] = [(xb + 0.585, TANK_ROW_BAND + out_y),
                             (xb + 0.585, TANK_ROW_BIAS + gate_y)]
 
-        # plate bias inverter, input over the band inverter's output
+        # plate bias stage, input over the band inverter's output
         xp = xb + 1.02
-        b.merge(inverter, xp, TANK_ROW_BIAS)
+        b.merge(stage, xp, TANK_ROW_BIAS)
         risers[f"pbias{k}"] = [(xp + 0.585, TANK_ROW_BIAS + out_y)]
+        sources.append(xp + SD / 2)
 
     # plate bias row rails, its cells stand apart
     frame_top = cmos_rows(size["wn"], size["wp"])
     b.rect("m1", -3.78, TANK_ROW_BIAS - 0.07, 8.22, TANK_ROW_BIAS + TAP + 0.07)
     b.rect("m1", -3.78, TANK_ROW_BIAS + frame_top[0] - 0.07, 8.22,
            TANK_ROW_BIAS + frame_top[1] + 0.07)
+
+    # vplate line along the stages' nfet sources, down to its rail
+    plate_y = TANK_ROW_BIAS + TAP + 0.44 + size["wn"] / 2
+    b.rect("m2", min(sources) - 0.3, plate_y - 0.15, 7.8, plate_y + 0.15)
+    for x in sources:
+        b.cuts("via1", 0.15, 0.17, x - 0.075, plate_y - 0.075, x + 0.075, plate_y + 0.075)
+    drop(b, 7.5, plate_y, rail_y(TANK_RAILS, "vplate"), 0.6)
 
     # risers and lanes onto the channel tracks
     for index, net in enumerate(TANK_TRACKS):
@@ -955,15 +990,27 @@ def bands(y_low, y_high, count, gap=0.4):
             for i in range(count)]
 
 
-def tail_legs(b, x_mid, y0, legs, tail="tail", bias="vbn", ground="vss"):
+def leg_half(group):
+    """half width of a leg group's rings, outer edge of the tap"""
+    mirror, cascode, legs = group["mirror"], group["cascode"], group["legs"]
+    length_m = (sum(leg[2] for leg in legs) + 2) * (mirror["l"] + SD) + SD
+    length_c = (sum(leg[3] for leg in legs) + 2) * (cascode["l"] + SD) + SD
+    return max(length_m, length_c) / 2 + 0.6 + TAP
+
+
+def tail_legs(b, x_mid, y_c, group, lane_first, lanes, left, tail="tail", bias="vbn",
+              ground="vss"):
     """mirror row at l 0.5 below a cascode row at l 0.15, each leg's units spread along both
 
     legs holds (middle net, cascode gate net, mirror fingers, cascode fingers), with even
     finger counts. Both rows have a dummy at each end and their own tap ring, the two rings
-    sharing one side. Returns the met2 lines of the bias, the cascode gates and the tail.
+    sharing one side. The cascode row sits at y_c, with room for lanes gate lanes below it,
+    of which this group takes those from lane_first on. Returns the met2 lines of the bias,
+    the cascode gates and the tail.
     """
-    mirror, cascode = SIZE["mirror"], SIZE["cascode"]
+    mirror, cascode, legs = group["mirror"], group["cascode"], group["legs"]
     count = len(legs)
+    y0 = snap(y_c - mirror["w"] - 2.29 - LANE * (lanes - 1))
 
     # mirror row, gates below
     gates = [(ground, "b", 0)]
@@ -979,11 +1026,10 @@ def tail_legs(b, x_mid, y0, legs, tail="tail", bias="vbn", ground="vss"):
     columns_m = columns
 
     # cascode row, one gate lane a leg below it
-    y_c = snap(y0 + mirror["w"] + 2.29 + LANE * (count - 1))
     gates = [(tail, "b", 0)]
     columns = [tail, tail]
     for k in spread([leg[3] // 2 for leg in legs]):
-        gates += [(legs[k][1], "b", k)] * 2
+        gates += [(legs[k][1], "b", lane_first + k)] * 2
         columns += [legs[k][0], tail]
     gates.append((tail, "b", 0))
     columns.append(tail)
@@ -1031,12 +1077,11 @@ def tail_legs(b, x_mid, y0, legs, tail="tail", bias="vbn", ground="vss"):
         b.stack(x - 0.3, c_low, x + 0.3, c_high, "m2", "m3")
         b.rect("m3", x - 0.3, low, x + 0.3, c_high)
 
-    # gate lines run out over the left side of the rings
-    left = x_mid - half - TAP - 1.0
+    # gate lines run out to the left
     lines = {bias: gate_line(b, row_m, bias, "b", 0, left, row_m["x0"] + row_m["length"])}
     for k, leg in enumerate(legs):
-        lines[leg[1]] = gate_line(b, row_c, leg[1], "b", k, left, xc1)
-    return dict(lines=lines, tail=tail_line, rings=(ring_m, ring_c), left=left)
+        lines[leg[1]] = gate_line(b, row_c, leg[1], "b", lane_first + k, left, xc1)
+    return dict(lines=lines, tail=tail_line, rings=(ring_m, ring_c))
 
 
 def mos_cap(b, x0, y0, gate, size):
@@ -1057,6 +1102,8 @@ TAIL_RAILS = [("band1", -1.0, 0.6), ("band2", -2.0, 0.6), ("hp", -3.0, 0.6), ("e
               ("iref", -5.0, 0.6), ("vbn", -6.0, 0.6), ("vcas", -7.0, 0.6), ("vref", -8.0, 0.6),
               ("vdd", -9.2, 1.0), ("vss", -10.8, 1.4)]
 TAIL_EDGE = 122.0
+TAIL_LEGS_RIGHT = 49.34
+TAIL_LEGS_GAP = 1.0
 TAIL_LOGIC_Y = -18.0
 TAIL_SWITCH_Y = -31.8
 TAIL_LANE_TOP = -34.0
@@ -1208,28 +1255,37 @@ def build_tail(labels=True):
     b = Block("tail", labels)
     rails(b, -TAIL_EDGE, TAIL_EDGE, TAIL_RAILS)
 
-    # legs on the axis, the top cascode lane just under the switch row
-    size = SIZE["mirror"]
-    legs = SIZE["legs"]
+    # hp legs left of the lp legs, each mode at its own finger widths. The cascode rows are
+    # kept level, so that the lp gate lines cross the hp group on lanes of their own.
+    hp, lp = SIZE["hp_legs"], SIZE["lp_legs"]
+    lanes_total = len(hp["legs"]) + len(lp["legs"])
     y_cascode = TAIL_LANE_TOP + BAR_GAP + BAR / 2
-    y0 = snap(y_cascode - size["w"] - 2.29 - LANE * (len(legs) - 1))
-    parts = tail_legs(b, 0.0, y0, legs)
-    lanes = {leg[1]: parts["lines"][leg[1]] for leg in legs}
-    left = parts["left"]
+    x_lp = TAIL_LEGS_RIGHT - leg_half(lp)
+    x_hp = x_lp - leg_half(lp) - TAIL_LEGS_GAP - leg_half(hp)
+    left = snap(x_hp - leg_half(hp) - 1.0)
+    parts = {"lp": tail_legs(b, x_lp, y_cascode, lp, 0, lanes_total, left),
+             "hp": tail_legs(b, x_hp, y_cascode, hp, len(lp["legs"]), lanes_total, left)}
+    lanes = {}
+    for mode in ("lp", "hp"):
+        lanes.update({leg[1]: parts[mode]["lines"][leg[1]] for leg in SIZE[f"{mode}_legs"]["legs"]})
 
-    # tail up the axis
-    tail = parts["tail"]
-    b.stack(-1.0, tail[1], 1.0, tail[3], "m2", "m3")
-    b.rect("m3", -1.0, tail[1], 1.0, 0.0)
+    # tail buses joined on met3 above the rings and taken up the axis
+    strap = max(parts[mode]["rings"][1][3] for mode in parts) + 1.0
+    for mode, x in (("lp", x_lp), ("hp", x_hp)):
+        tail = parts[mode]["tail"]
+        b.stack(x - 1.0, tail[1], x + 1.0, tail[3], "m2", "m3")
+        b.rect("m3", x - 1.0, tail[1], x + 1.0, strap + 1.0)
+    b.rect("m3", x_hp - 1.0, strap, x_lp + 1.0, strap + 1.0)
+    b.rect("m3", -1.0, strap, 1.0, 0.0)
     b.label("tail", "m3", 0.0, -0.5)
 
-    # vbn gate line to its rail, rings to vss
-    vbn_y = parts["lines"]["vbn"]
-    b.rect("m2", -51.4, vbn_y - 0.2, left, vbn_y + 0.2)
-    drop(b, -51.0, vbn_y, rail_y(TAIL_RAILS, "vbn"))
-    ring_c = parts["rings"][1]
-    for s in (-1, 1):
-        pin_drop(b, s * 30.0, ring_c[3] - TAP / 2, rail_y(TAIL_RAILS, "vss"))
+    # vbn gate lines to their rail, rings to vss
+    vbn = sorted(parts[mode]["lines"]["vbn"] for mode in parts)
+    b.rect("m2", left - 1.0, vbn[0] - 0.2, left, vbn[1] + 0.2)
+    drop(b, left - 0.5, vbn[1], rail_y(TAIL_RAILS, "vbn"))
+    for mode, x in (("lp", x_lp + 12.0), ("hp", x_hp - 25.0)):
+        ring_c = parts[mode]["rings"][1]
+        pin_drop(b, x, ring_c[3] - TAP / 2, rail_y(TAIL_RAILS, "vss"))
 
     tail_enables(b, lanes, left)
     tail_reference(b)
@@ -1240,7 +1296,7 @@ def build_tail(labels=True):
     pin_drop(b, 110.0, cap["ring"][3] - TAP / 2, rail_y(TAIL_RAILS, "vss"))
 
     # vref filter below the legs: the string on the right, its capacitor on the left
-    ring_m = parts["rings"][0]
+    ring_m = min((parts[mode]["rings"][0] for mode in parts), key=lambda ring: ring[1])
     cap = mos_cap(b, -70.0, ring_m[1] - 3.0 - SIZE["vref_cap"]["w"] - 1.79, "vref",
                   SIZE["vref_cap"])
     drop(b, -24.0, cap["line"], rail_y(TAIL_RAILS, "vref"))
@@ -1259,6 +1315,7 @@ def build_tail(labels=True):
 TOP_TANK_Y = 164.5
 TOP_TAIL_Y = -19.9
 TOP_LINK = (52.0, 54.0)
+TOP_DIVIDER = (98.5, -12.0)
 TOP_TRUNKS = [("vss", -89.5), ("vdd", -91.0), ("vcas", -92.5), ("vref", -94.0),
               ("vss", 89.5), ("vdd", 91.0), ("band1", 92.5), ("band2", 94.0)]
 TOP_PORTS = [("vtune", "tank", -120.0), ("band0", "tank", -120.0), ("band1", "tank", -120.0),
@@ -1292,6 +1349,18 @@ def build_vco_core():
             xa, xc = sorted((x + (0.4 if x > 0 else -0.4), CORE_EDGE if x > 0 else -CORE_EDGE))
             b.rect("m2", xa, y - height / 2, xc, y + height / 2)
             b.stack(x - 0.4, y - 0.4, x + 0.4, y + 0.4, "m2", "m3")
+
+    # vplate divider right of the core, on the tank's vplate rail and the tail's vdd and vss
+    divider = SIZE["plate_divider"]
+    x_top = TOP_DIVIDER[0]
+    x_bottom = snap(x_top + divider["top_segments"] * RES_PITCH)
+    first, last = res_high_po(b, x_top, TOP_DIVIDER[1], divider["top"], divider["top_segments"])
+    low, high = res_high_po(b, x_bottom, TOP_DIVIDER[1], divider["bottom"])
+    plate_y = rail_y(TANK_RAILS, "vplate") + TOP_TANK_Y
+    for head, net_y in ((first, rail_y(TAIL_RAILS, "vdd") + TOP_TAIL_Y),
+                        (low, rail_y(TAIL_RAILS, "vss") + TOP_TAIL_Y),
+                        (last, plate_y), (high, plate_y)):
+        pin_drop(b, (head[0] + head[2]) / 2, (head[1] + head[3]) / 2, net_y, 0.5)
 
     # ports
     for s, net in ((-1, "tankp"), (1, "tankn")):
