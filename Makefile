@@ -5,9 +5,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= osc
 CORNER ?= tt
 
-.PHONY: all vco sim test check tables signoff startup-check crossings settling pushing slope plots clean
+.PHONY: all vco sim test check tables layout signoff startup-check crossings settling pushing slope plots clean
 
 all: tables check
+
+# drawn core: gds, magic's netlist, then its parallel fingers merged for simulation
+layout:
+	$(PYTHON) layout/vco_core.py --out build/gds
+	$(SIGNOFF) extract layout/extract.toml vco_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice build/layout/vco_core.spice
 
 # the whole vco at the typical corner, figures printed
 vco:
@@ -20,14 +26,14 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the tests, then every sign-off configuration whole
-check: test
+check: test layout
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 tables:
 	$(PYTHON) sizing/gmid.py tables
 	$(PYTHON) sizing/varactor_cv.py
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 startup-check:

@@ -3,7 +3,6 @@ kaivo coverage: every band at vtune 0.2, 0.9 and 1.6 v
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/divider_load.sp
 .include $ROOT/cells/kaivo_vco.sp
-.include $ROOT/cells/vco_core.sp
 .param hp=1 band=0 vtune=0.2 ten=0.5n
 
 * threshold of one pair finger against its body bias, from its own sources, for the

@@ -3,7 +3,6 @@ kaivo osc: whole vco from the en edge, band 4, vtune 0.9 v
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/divider_load.sp
 .include $ROOT/cells/kaivo_vco.sp
-.include $ROOT/cells/vco_core.sp
 .param hp=1 band=4 vtune=0.9
 
 .control

@@ -3,7 +3,6 @@ kaivo pushing: band 4 at vtune 0.9 v with the lp base leg's mirror widened by a 
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/divider_load.sp
 .include $ROOT/cells/kaivo_vco.sp
-.include $ROOT/cells/vco_core.sp
 .param hp=1 band=4 vtune=0.9 grow=0
 .csparam grow={grow}
 

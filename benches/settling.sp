@@ -3,7 +3,6 @@ kaivo settling: long record after an en or hp edge, band 7 at vtune 0.2 v
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/divider_load.sp
 .include $ROOT/cells/kaivo_vco.sp
-.include $ROOT/cells/vco_core.sp
 .param hp=1 band=7 vtune=0.2 tstop=4u
 .csparam tstop={tstop}
 

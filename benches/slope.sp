@@ -3,7 +3,6 @@ kaivo slope: vtune stepped from 0.2 to 1.6 v in 0.1 v steps, one band and mode
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/divider_load.sp
 .include $ROOT/cells/kaivo_vco.sp
-.include $ROOT/cells/vco_core.sp
 .param hp=1 band=0 vtune=0.2 hold=120n dwell=50n
 
 * staircase straight onto the pin. the fixture's 1 kohm and 100 pf would take 100 ns

@@ -9,7 +9,6 @@ kaivo vbias_noise: noise of the varactor bias at 1 mhz, en high, band 0 at vtune
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/divider_load.sp
 .include $ROOT/cells/kaivo_vco.sp
-.include $ROOT/cells/vco_core.sp
 .param hp=1 band=0 vtune=0.5 en0=1
 
 * probe, not part of the ip: the mean of the two varactor nodes

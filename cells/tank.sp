@@ -21,9 +21,9 @@ xrvpb vcp vref vss sky130_fd_pr__res_high_po w=0.35 l=0.65
 xrvna vcn vref vss sky130_fd_pr__res_high_po w=0.35 l=0.65
 xrvnb vcn vref vss sky130_fd_pr__res_high_po w=0.35 l=0.65
 
-* padding to place the top band, 0.78 pf a side
-xcfp tankp vss sky130_fd_pr__cap_mim_m3_1 w=19.59 l=19.59
-xcfn tankn vss sky130_fd_pr__cap_mim_m3_1 w=19.59 l=19.59
+* padding to place the top band, 0.12 pf a side, trimmed for the extracted wiring
+xcfp tankp vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+xcfn tankn vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 
 * band drivers
 xdrv0a band0 band0_n vdd vss drv_inv
@@ -44,32 +44,32 @@ xpb1n pbias1 sw1 vplate vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 
 xpb2p pbias2 sw2 vbank vbank sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xpb2n pbias2 sw2 vplate vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* bit 0: one 0.51 pf unit a side. the switch is sized for q above 30 at 2.2 ghz at ss_hot
+* bit 0: one 0.56 pf unit a side. the switch is sized for q above 30 at 2.2 ghz at ss_hot
 * with the plates at 0.25 v: 140 um a unit reads 9.2 ohm there, q 31
-xc0p tankp p0p sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
-xc0n tankn p0n sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
+xc0p tankp p0p sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52
+xc0n tankn p0n sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52
 xsw0 p0p sw0 p0n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=14 ad=1.45 as=1.66 pd=10.29 ps=11.76
 xr0p p0p pbias0 vss sky130_fd_pr__res_high_po w=0.35 l=39
 xr0n p0n pbias0 vss sky130_fd_pr__res_high_po w=0.35 l=39
 
 * bit 1: two units a side
-xc1pa tankp p1p sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
-xc1pb tankp p1p sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
-xc1na tankn p1n sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
-xc1nb tankn p1n sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
+xc1pa tankp p1p sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52
+xc1pb tankp p1p sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52
+xc1na tankn p1n sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52
+xc1nb tankn p1n sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52
 xsw1 p1p sw1 p1n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=28 ad=1.45 as=1.55 pd=10.29 ps=11.03
 xr1p p1p pbias1 vss sky130_fd_pr__res_high_po w=0.35 l=39
 xr1n p1n pbias1 vss sky130_fd_pr__res_high_po w=0.35 l=39
 
 * bit 2: four units a side
-xc2pa tankp p2p sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
-xc2pb tankp p2p sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
-xc2pc tankp p2p sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
-xc2pd tankp p2p sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
-xc2na tankn p2n sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
-xc2nb tankn p2n sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
-xc2nc tankn p2n sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
-xc2nd tankn p2n sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
+xc2pa tankp p2p sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52
+xc2pb tankp p2p sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52
+xc2pc tankp p2p sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52
+xc2pd tankp p2p sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52
+xc2na tankn p2n sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52
+xc2nb tankn p2n sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52
+xc2nc tankn p2n sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52
+xc2nd tankn p2n sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52
 xsw2 p2p sw2 p2n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=56 ad=1.45 as=1.5 pd=10.29 ps=10.66
 xr2p p2p pbias2 vss sky130_fd_pr__res_high_po w=0.35 l=39
 xr2n p2n pbias2 vss sky130_fd_pr__res_high_po w=0.35 l=39
