@@ -11,9 +11,9 @@ xmfn vdd inn source_n vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=2.
 xmsp source_p en sink_p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmsn source_n en sink_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* sinks, 15 fingers of the 2 um x 1 um reference diode, gm/id 6.5 at l 1 (10.9 ua/um)
-xmkp sink_p vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=15 ad=9.28 as=9.28 pd=68.64 ps=68.64
-xmkn sink_n vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=15 ad=9.28 as=9.28 pd=68.64 ps=68.64
+* sinks, 15 fingers of the tail's 4 um x 1 um reference finger (20 ua each)
+xmkp sink_p vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkn sink_n vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output coupling, 1.35 pf against about 85 ff of clock gates
 * the bottom plate (second pin) faces the follower, which drives its parasitic

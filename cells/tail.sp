@@ -1,27 +1,52 @@
-* kaivo tail: cascoded mirror with band-weighted lp and hp legs, varactor reference
+* kaivo tail: cascoded mirror with band-weighted lp and hp legs, filtered gate line,
+* varactor reference and cascode line from a copy of iref
 
-.subckt tail tail iref vbn vcas vref en hp band1 band2 vdd vss
-* self-biased cascode reference, 20 ua from the pin. the 0.24 v across rcas sets the
-* mirror's vds near 0.2 v. mirror 5 ua/um is gm/id 12.7 (nfet_01v8_L0p5.csv), cascode
-* 12 ua/um is gm/id 12.6 (nfet_01v8_L0p15.csv), so the stack needs 0.35 v
-xrref iref vcas vss sky130_fd_pr__res_high_po w=0.35 l=21.6
-xrcas vcas vbn vss sky130_fd_pr__res_high_po w=0.35 l=11.1
-xmcr vbn vcas nref vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xmr nref vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.subckt tail tail iref vbn vcas vref vplate en hp band1 band2 vdd vss
+* reference, the pin sits at one vgs (0.79 v at tt, 0.82 v at ss_cold)
+* mirror finger 4 um x 1 um at 5 ua/um, gm/id 9 (nfet_01v8_L1.csv). l 1 gives the legs
+* about 0.6 times the flicker current of l 0.5 at the same current
+xmr nref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode finger 5 um at 4 ua/um, gm/id 16 (nfet_01v8_L0p15.csv), low vdsat for the tail's dips
+xmrc iref vcas nref vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* decoupling, both lines stay biased while en is low
-xdvbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xdvcas1 vss vcas vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xdvcas2 vss vcas vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* gate line filter: 100 kohm into 82 pf with the leg gates, 8.6 us. the reference's flicker
+* and the pin's noise reach the legs times 290, so they are taken 35 db down at 1 mhz
+xrf iref vbn vss sky130_fd_pr__res_high_po w=0.35 l=99
+xcbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 m=32 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* varactor reference: the pin sits 0.45 v above vcas through rref, then 400 kohm and
-* 4.9 pf (two mos capacitors, cgg 2.47 pf each at 1.4 v) filter it with a corner near
-* 80 khz. more capacitance here would raise the noise at 1 mhz, because it grounds the
-* far end of the 3 kohm varactor bias resistors, so their noise reaches the varactors
-* undivided
-xrf iref vref vss sky130_fd_pr__res_high_po w=0.35 l=398
-xdvref1 vss vref vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xdvref2 vss vref vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* copy of iref, cascoded from vcas like the reference. it runs while en is low
+* xmsu starts the loop: with vcas at 0 the reference cannot conduct, the pin rises and
+* xmsu draws current from the pfet diode. in operation it adds about 0.3 ua
+xmcp ncp iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcpc pg vcas ncp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmsu pg iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* pfets at 0.4 ua/um, gm/id 15 (pfet_01v8_L0p5.csv), for the 0.17 v left above vref at 1.62 v
+xmpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpv vrefs pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpc vcas pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* varactor reference and plate level: vplate is 20 ua into 8 kohm (0.13 to 0.16 v), and vref
+* adds a vgs and 26 kohm (1.41 v at tt), a vgs plus resistor drops like the pin-based level
+* before it. the plate level carries no dc load
+xra vrefs vrd vss sky130_fd_pr__res_high_po w=0.35 l=25
+xmvd vrd vrd vplate vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrb vplate vss vss sky130_fd_pr__res_high_po w=0.35 l=7
+xcpl vplate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 40 pf on the top of the string takes the copy's flicker (about 7 pa into 37 kohm) nine
+* times down at 1 mhz. it sits behind the filter, so the varactor bias network does not see it
+xcvrs vss vrefs vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 m=16 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 400 kohm and 4.9 pf (cgg at 1.4 v). more capacitance here would raise the noise at 1 mhz,
+* because it grounds the far end of the 3 kohm varactor bias resistors
+xrvf vrefs vref vss sky130_fd_pr__res_high_po w=0.35 l=398
+xcvref vss vref vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 m=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* cascode line: a cascode finger at its own density over 16 kohm, so every mirror drain
+* sits near 20 ua x 16 kohm (0.24 v at ff_cold to 0.32 v at ss_hot)
+xmvc vcas vcas vct vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrt vct vss vss sky130_fd_pr__res_high_po w=0.35 l=15
+* 40 pf keeps the dip to about 35 mv when en connects every cascode gate. the line then
+* recovers through the 20 ua branch in about 0.7 us
+xcvcas vss vcas vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 m=16 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * leg enables
 xien en en_n vdd vss drv_inv
@@ -37,34 +62,58 @@ xih1 hp1_n hp1_on vdd vss drv_inv
 xnh2 hp_on band2 hp2_n vdd vss drv_nand2
 xih2 hp2_n hp2_on vdd vss drv_inv
 
-* cascode gate switches, vcas when on and ground when off; 2 um passes the largest
-* line (0.5 pf) in about 1 ns
-xplb vcas en_on glb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnlb glb en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpl1 vcas lp1_on gl1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnl1g gl1 lp1_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpl2 vcas lp2_on gl2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnl2g gl2 lp2_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xphb vcas hp_on ghb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnhb ghb hp_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xph1 vcas hp1_on gh1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnh1g gh1 hp1_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xph2 vcas hp2_on gh2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnh2g gh2 hp2_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascode gate switches, vcas when on and ground when off. the pfet is needed because an
+* nfet alone passes no more than about 0.9 v at ss_cold and 1.62 v
+xplb vcas en_on glb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqlb vcas en_n glb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnlb glb en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpl1 vcas lp1_on gl1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xql1 vcas lp1_n gl1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnl1g gl1 lp1_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpl2 vcas lp2_on gl2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xql2 vcas lp2_n gl2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnl2g gl2 lp2_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xphb vcas hp_on ghb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqhb vcas hp_n ghb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnhb ghb hp_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xph1 vcas hp1_on gh1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqh1 vcas hp1_n gh1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnh1g gh1 hp1_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xph2 vcas hp2_on gh2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqh2 vcas hp2_n gh2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnh2g gh2 hp2_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* lp leg, 0.22 ma a unit (11 times the reference): 7 always, 1 with band1, 2 with band2
-xmlb mlb vbn vss vss sky130_fd_pr__nfet_01v8 w=308 l=0.5 nf=28 ad=44.66 as=47.85 pd=316.12 ps=338.7
-xclb tail glb mlb vss sky130_fd_pr__nfet_01v8 w=129.36 l=0.15 nf=14 ad=18.757 as=21.437 pd=133.42 ps=152.48
-xml1 ml1 vbn vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.5 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
-xcl1 tail gl1 ml1 vss sky130_fd_pr__nfet_01v8 w=18.48 l=0.15 nf=2 ad=2.68 as=5.359 pd=19.06 ps=38.12
-xml2 ml2 vbn vss vss sky130_fd_pr__nfet_01v8 w=88 l=0.5 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9
-xcl2 tail gl2 ml2 vss sky130_fd_pr__nfet_01v8 w=36.96 l=0.15 nf=4 ad=5.359 as=8.039 pd=38.12 ps=57.18
+* kick compensation: a leg that turns on releases a third of its mirrors' channel charge
+* onto vbn, 0.75 pc (9 mv, 8% of the current) with every leg at en. each dummy has source
+* and drain on the inverse of its leg's enable and takes that charge back with its own
+* channel, so it tracks vth and cox. one dummy finger balances about 4.6 leg fingers, and
+* xklb also covers the buffer sinks and the vb generator's copy
+xdlb en_on dlb vdd vss drv_inv
+xdl1 lp1_on dl1 vdd vss drv_inv
+xdl2 lp2_on dl2 vdd vss drv_inv
+xdhb hp_on dhb vdd vss drv_inv
+xdh1 hp1_on dh1 vdd vss drv_inv
+xdh2 hp2_on dh2 vdd vss drv_inv
+xklb dlb vbn dlb vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=22 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkl1 dl1 vbn dl1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkl2 dl2 vbn dl2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkhb dhb vbn dhb vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=27 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkh1 dh1 vbn dh1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkh2 dh2 vbn dh2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* hp leg, 0.36 ma a unit (18 times the reference) in the same steps
-xmhb mhb vbn vss vss sky130_fd_pr__nfet_01v8 w=504 l=0.5 nf=56 ad=73.08 as=75.69 pd=520.24 ps=538.82
-xchb tail ghb mhb vss sky130_fd_pr__nfet_01v8 w=211.68 l=0.15 nf=28 ad=30.694 as=32.886 pd=219.8 ps=235.5
-xmh1 mh1 vbn vss vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
-xch1 tail gh1 mh1 vss sky130_fd_pr__nfet_01v8 w=30.24 l=0.15 nf=4 ad=4.385 as=6.577 pd=31.4 ps=47.1
-xmh2 mh2 vbn vss vss sky130_fd_pr__nfet_01v8 w=144 l=0.5 nf=16 ad=20.88 as=23.49 pd=148.64 ps=167.22
-xch2 tail gh2 mh2 vss sky130_fd_pr__nfet_01v8 w=60.48 l=0.15 nf=8 ad=8.77 as=10.962 pd=62.8 ps=78.5
+* lp leg, 0.22 ma a unit (11 fingers): 7 always, 1 with band1, 2 with band2
+xmlb mlb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=77 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclb tail glb mlb vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=77 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xml1 ml1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=11 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcl1 tail gl1 ml1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=11 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xml2 ml2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=22 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcl2 tail gl2 ml2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=22 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* hp leg, 0.36 ma a unit (18 fingers) in the same steps
+xmhb mhb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=126 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xchb tail ghb mhb vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=126 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmh1 mh1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xch1 tail gh1 mh1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmh2 mh2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=36 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xch2 tail gh2 mh2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=36 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends tail

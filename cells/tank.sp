@@ -1,6 +1,6 @@
 * kaivo tank: ac-coupled varactors and 3-bit band bank
 
-.subckt tank tankp tankn vcp vcn vtune vref vbank band0 band1 band2 vdd vss
+.subckt tank tankp tankn vcp vcn vtune vref vbank vplate band0 band1 band2 vdd vss
 * varactor coupling, 8 pf keeps most of the swing on the varactor
 xccp tankp vcp sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
 xccn tankn vcn sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
