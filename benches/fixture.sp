@@ -20,9 +20,11 @@ rb1 b1_s band1 1k
 vb2 b2_s 0 {bit2*vdd}
 rb2 b2_s band2 1k
 
-* reference current with its source's 1 mohm
-iiref 0 iref 20u
-riref iref 0 1meg
+* reference current from a pmos source on its own supply, as the transceiver's
+vddref vddref 0 {vdd}
+iirefb irefb 0 20u
+xirefd irefb irefb vddref vddref sky130_fd_pr__pfet_01v8 w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xirefo iref irefb vddref vddref sky130_fd_pr__pfet_01v8 w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * tuning through the loop filter's 1 kohm and 100 pf
 vvt vt_s 0 {vtune}

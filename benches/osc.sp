@@ -9,12 +9,13 @@ kaivo osc: whole vco from the en edge, band 4, vtune 0.9 v
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(tankp) v(tankn) i(vdd) v(xload.tail1)
+save v(outp) v(outn) v(tankp) v(tankn) i(vdd) v(xload.tail1) v(vdd) v(iref)
 tran 4.5p 150n 0 4.5p
 let vout = v(outp)-v(outn)
 let vtank = v(tankp)-v(tankn)
 let idd = -i(vdd)
 let vtail1 = v(xload.tail1)
-wrdata osc.dat vout vtank idd vtail1
+let iref_headroom = v(vdd)-v(iref)
+wrdata osc.dat vout vtank idd vtail1 iref_headroom
 .endc
 .end

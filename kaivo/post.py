@@ -58,6 +58,10 @@ def osc(folder):
     tail = column(columns, "vtail1", "osc.dat")
     report("vds_divider_tail_v", waveform.worst(tail[t >= end - FINAL_WINDOW], "min"))
 
+    # room left for the transceiver's pmos source on the iref pin
+    headroom = column(columns, "iref_headroom", "osc.dat")
+    report("iref_headroom_v", waveform.worst(headroom[t >= end - FINAL_WINDOW], "min"))
+
 
 def startup(folder):
     t, columns = load(folder, "startup.dat")

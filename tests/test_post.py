@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kaivo.post import monotonic, overlap, startup
+from kaivo.post import monotonic, osc, overlap, startup
 from kaivo.waveform import WaveformError
 
 CASES = Path(__file__).parent / "cases"
@@ -76,3 +76,34 @@ def test_startup_without_vref_fails():
     folder = write_startup(CASES / "startup" / "no_vref", 0, columns=("vout",))
     with pytest.raises(WaveformError, match="no column vref"):
         startup(folder)
+
+
+# osc figures from a synthetic run: 1.9 ghz from the en edge, the iref pin's headroom
+# dipping to 0.70 v before the final window and to 0.78 v inside it
+
+def write_osc(folder, columns=("vout", "vtank", "idd", "vtail1", "iref_headroom")):
+    t = np.arange(0, 150e-9, 0.025e-9)
+    carrier = np.sin(2 * np.pi * 1.9e9 * t) * (t > 2e-9)
+    headroom = 0.83 - 0.13 * np.exp(-((t - 50e-9) / 1e-9) ** 2) - 0.05 * np.exp(-((t - 140e-9) / 1e-9) ** 2)
+    data = {"vout": 0.6 * carrier, "vtank": 1.0 * carrier, "idd": np.where(t > 2e-9, 6e-3, 50e-6),
+            "vtail1": np.full_like(t, 0.25), "iref_headroom": headroom}
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [" time " + " ".join(columns)]
+    lines += [f" {row[0]:.9e} " + " ".join(f"{value:.9e}" for value in row[1:])
+              for row in zip(t, *(data[name] for name in columns))]
+    (folder / "osc.dat").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_osc_headroom_is_the_least_over_the_final_window(capsys, tmp_path):
+    osc(write_osc(tmp_path / "osc"))
+    printed = figures(capsys.readouterr().out)
+    assert printed["iref_headroom_v"] == pytest.approx(0.78, abs=1e-3)
+    assert printed["idd_off_ua"] == pytest.approx(50, rel=1e-3)
+    assert printed["f_mhz"] == pytest.approx(1900, rel=1e-3)
+
+
+def test_osc_without_headroom_fails(tmp_path):
+    folder = write_osc(tmp_path / "osc", columns=("vout", "vtank", "idd", "vtail1"))
+    with pytest.raises(WaveformError, match="no column iref_headroom"):
+        osc(folder)
