@@ -24,6 +24,9 @@ vsource source 0 {vtail}
 vprobe source tail 0
 hprobe probe 0 vprobe 1
 
+.include $ROOT/cells/tail.sp
+.include $ROOT/cells/drv_inv.sp
+.include $ROOT/cells/drv_nand2.sp
 xtail tail iref vbn vcas vref vplate en hp band1 band2 vdd 0 tail
 
 .control

@@ -105,9 +105,10 @@ through 40 kOhm, carry 20 to 45 mV of ripple from the RF current through the
 switch. In the band 7 point at VTUNE 0.2 V, read device by device, the pair
 reached 1.50 V, the varactors 1.64 V and the buffer followers 1.00 V.
 
-This is not fixed in the first cut. A gate drive a little below VDD, or an
-on-state plate level a little above VSS, would clear it. It stands in the
-pending list.
+Fix: the plate-bias stages now pull the on-state plates to a level vplate of
+0.1 to 0.25 V in place of VSS, with their nfets written out so that the body
+stays on VSS. Until the tail provides vplate it comes from a res_high_po divider
+of VDD/12 at 3 uA inside vco_core.
 
 VREF filter and bias noise
 --------------------------
@@ -130,3 +131,79 @@ Fix: bias resistors of 3 kOhm and a VREF filter of 400 kOhm with the two
 original capacitors (4.9 pF), which keeps the 80 kHz corner. The noise at
 1 MHz fell to 1.54 to 2.16 nV/sqrt(Hz) over the sign-off corners and the
 crossings. The resistors load the tank by about 3% of the inductor's loss.
+
+Varactor Q and the swing after the finger rewrite
+-------------------------------------------------
+
+With every multi-finger device written as one finger with m = N, the varactor's
+Q in the kit's model rose from about 28 to 144, and the pair's body network lost
+its excess loss too. The HP tank swing at band 0, VTUNE 1.6 V rose from 1182 to
+1254 mV at tt, above the 0.9 to 1.15 V the pair's triode and oxide bounds allow.
+The frequencies moved by less than 6 MHz.
+
+Fix: varactor bias resistors of 0.8 kOhm (two 1.6 kOhm in parallel a side),
+whose loss holds the HP tank swing at 1107 mV at tt and 1119 mV at ss_hot.
+This gives back part of the Q that the rewrite gained. Cutting the HP legs of
+the upper bands in the tail would hold the swing without the loss.
+
+Bank switch Q
+-------------
+
+The 60 um bank switch unit read 12 Ohm at tt and 17 Ohm at ss_hot at 2.2 GHz
+(Q 25 and 18), against a Q of 30.
+
+Cause: the sizing estimate of about 6 Ohm was 2 to 3 times low for nfet_01v8 at
+L 0.15 um, and the on-state plate level above VSS takes some gate drive away.
+
+Fix: 140 um a unit, which reads 9.2 Ohm at ss_hot with the plates at 0.25 V
+(Q 31) and 45 at tt.
+
+Frequency step at a mode change
+-------------------------------
+
+A smaller varactor share of the swing (4 pF coupling against an 80-finger
+varactor, where it was 8 pF against 40) cut the step from HP to LP at band 0,
+VTUNE 0.2 V, from 61 to 45 MHz at tt. The step does not fall further, because
+34 MHz of it is there at VTUNE 1.6 V too, where the varactor sits in depletion
+and its C(V) is flat. The rest comes from the swing dependence of the pair's
+and the junctions' capacitance. This is open and is reported by the
+modeswitch bench.
+
+Top of the range after extraction
+---------------------------------
+
+The first extraction of the repaired tank put the top of the range at
+2035 MHz (LP) and 2055 MHz (HP) at ss_hot, band 0, VTUNE 1.6 V, against
+2263 and 2286 MHz on the schematic with estimated wire loads. The bottom at
+ff_cold, band 7, VTUNE 0.2 V fell to 1599 and 1624 MHz.
+
+Cause: the drawn core adds about 290 fF to each tank node, 200 fF to each
+varactor node and 130 fF to each gate, against the 60, 100 and 50 fF of the
+estimate, and Magic gives the varactor fingers about twice the junction area
+of the schematic. The fixed capacitance compresses the tuning range.
+
+Fix: the padding is trimmed from 0.78 to 0.12 pF a side, which raises the top,
+and the bank unit is widened from 0.51 to 0.56 pF, which brings the bottom
+back. The extracted core then reads 2245 MHz (LP) and 2263 MHz (HP) at ss_hot
+and 1640 and 1666 MHz at ff_cold at those settings (osc bench runs at those
+corners with the band and VTUNE set).
+
+Layout: pair dummies and driver implants
+----------------------------------------
+
+With the pair's dummy gates on VSS and their source and drain on the tail,
+Magic extracted a third nfet (tail, VSS, tail) and LVS reported three
+devices where the schematic has two. The dummy gates now join the end column's
+net, so that gate, source and drain share one net and netgen drops them.
+
+The tap implants of the driver cells stopped short of the cell edges and left
+a 0.15 um gap between abutting cells, which KLayout reports as nsdm.1 and
+psdm.1 (0.38 um). The tap implants now run to the cell edges. In the tail, the
+on and off cascode-gate switches had separate nsdm with a step between them,
+which gave the same rule, and one nsdm now covers each pair.
+
+A 40 um wide MOS-capacitor finger failed LU.2, because its centre lay 20 um
+from the tap ring, so the capacitors are drawn as 20 um fingers in rows, each
+row in its own ring. Widening the MIM strap pitch to 6 um shortened the join
+bar of CA so that it no longer covered its via3 column (m4.3_a in KLayout,
+met4.3-via3.4 in Magic), so CA keeps a 3 um pitch.
