@@ -18,23 +18,29 @@ SIZE = {
     "bank_resistor": dict(l=39.0, segments=5),
     "bias_resistor": dict(l=0.65, parallel=2),
     "varactor": dict(w=10.0, l=0.5, m=80, rows=2),
-    "plate_divider": dict(top=552.0, top_segments=9, bottom=50.0),
     "inv": dict(wp=1.68, wn=0.84, l=0.15),
     "nand": dict(wp=1.68, wn=1.68, l=0.15),
-    "lp_legs": dict(mirror=dict(w=11.0, l=0.5), cascode=dict(w=9.24, l=0.15),
-                    legs=[("mlb", "glb", 28, 14), ("ml1", "gl1", 4, 2), ("ml2", "gl2", 8, 4)]),
-    "hp_legs": dict(mirror=dict(w=9.0, l=0.5), cascode=dict(w=7.56, l=0.15),
-                    legs=[("mhb", "ghb", 56, 28), ("mh1", "gh1", 8, 4), ("mh2", "gh2", 16, 8)]),
-    "ref_mirror": dict(w=4.0, l=0.5),
-    "ref_cascode": dict(w=1.68, l=0.15),
-    "rref": dict(l=21.6, segments=2),
-    "rcas": dict(l=11.1, segments=2),
+    "lp_legs": dict(mirror=dict(w=11.0, l=1.0), cascode=dict(w=5.5, l=0.15),
+                    legs=[("mlb", "glb", 28, 70), ("ml1", "gl1", 4, 10), ("ml2", "gl2", 8, 20)]),
+    "hp_legs": dict(mirror=dict(w=9.0, l=1.0), cascode=dict(w=5.625, l=0.15),
+                    legs=[("mhb", "ghb", 56, 112), ("mh1", "gh1", 8, 16), ("mh2", "gh2", 16, 32)]),
+    "ref_mirror": dict(w=4.0, l=1.0),
+    "ref_cascode": dict(w=5.0, l=0.15),
+    "startup": dict(w=0.42, l=8.0),
+    "pmirror": dict(w=8.0, l=0.5, m=6, drains=("pg", "vrefs", "vcas")),
+    "vref_diode": dict(w=4.0, l=0.5),
+    "vcas_diode": dict(w=5.0, l=0.15),
+    "gate_filter": dict(l=99.0, segments=6),
+    "string_top": dict(l=25.0, segments=2),
+    "string_bottom": dict(l=7.0, segments=2),
+    "cascode_resistor": dict(l=15.0, segments=2),
     "filter": dict(l=398.0, segments=20),
+    "plate_cap": 22.0,
     "switch_on": dict(w=2.0, l=0.15),
     "switch_off": dict(w=1.0, l=0.15),
-    "vbn_cap": dict(w=10.0, l=10.0, fingers=2),
-    "vcas_cap": dict(w=10.0, l=8.0, fingers=8),
-    "vref_cap": dict(w=10.0, l=8.0, fingers=8),
+    # gate capacitors as 20 um fingers at l 8, twice the schematic count
+    "gate_caps": dict(w=20.0, l=8.0, per_row=27,
+                      nets=[("vbn", 64), ("vcas", 32), ("vrefs", 32), ("vref", 4)]),
 }
 
 GRID = 0.005
@@ -1084,29 +1090,25 @@ def tail_legs(b, x_mid, y_c, group, lane_first, lanes, left, tail="tail", bias="
     return dict(lines=lines, tail=tail_line, rings=(ring_m, ring_c))
 
 
-def mos_cap(b, x0, y0, gate, size):
-    """nfet_01v8 gate capacitor, one row of fingers in a tap ring, gate line out to the right"""
-    w, l, fingers = size["w"], size["l"], size["fingers"]
-    length = fingers * (l + SD) + SD
-    right = x0 + length + 0.6 + TAP + 0.6
-    row = mos_row(b, x0, y0, w, l, [(gate, "t", 0)] * fingers)
-    ring = tap_ring(b, x0 - 0.6, y0 - 0.7, x0 + length + 0.6, y0 + w + 0.58 + 0.6)
-    for strip in row["strips"]:
-        b.rect("m1", strip[0], y0 - 0.75, strip[2], strip[3])
-    y = gate_line(b, row, gate, "t", 0, x0, right + 1.0)
-    return dict(line=y, right=snap(right + 0.5), ring=ring)
-
-
 # tail floorplan, um; the rails run along the top edge
-TAIL_RAILS = [("band1", -1.0, 0.6), ("band2", -2.0, 0.6), ("hp", -3.0, 0.6), ("en", -4.0, 0.6),
-              ("iref", -5.0, 0.6), ("vbn", -6.0, 0.6), ("vcas", -7.0, 0.6), ("vref", -8.0, 0.6),
-              ("vdd", -9.2, 1.0), ("vss", -10.8, 1.4)]
+TAIL_RAILS = [("vplate", -1.0, 0.6), ("band1", -2.0, 0.6), ("band2", -3.0, 0.6), ("hp", -4.0, 0.6),
+              ("en", -5.0, 0.6), ("iref", -6.0, 0.6), ("vbn", -7.0, 0.6), ("vcas", -8.0, 0.6),
+              ("vref", -9.0, 0.6), ("vdd", -10.2, 1.0), ("vss", -11.8, 1.4)]
 TAIL_EDGE = 122.0
-TAIL_LEGS_RIGHT = 49.34
+TAIL_LEGS_LEFT = -55.22
 TAIL_LEGS_GAP = 1.0
-TAIL_LOGIC_Y = -18.0
-TAIL_SWITCH_Y = -31.8
-TAIL_LANE_TOP = -34.0
+TAIL_LOGIC_Y = -19.0
+TAIL_SWITCH_Y = -32.8
+TAIL_LANE_TOP = -35.0
+
+# lower half: rails below the legs, devices below them, gate capacitors at the bottom
+TAIL_LOW_RAILS = [("iref", -57.0, 0.6), ("vbn", -58.0, 0.6), ("vcas", -59.0, 0.6),
+                  ("vref", -60.0, 0.6), ("vrefs", -61.0, 0.6), ("pg", -62.0, 0.6),
+                  ("vplate", -63.0, 0.6), ("vdd", -64.2, 1.0), ("vss", -65.8, 1.4)]
+TAIL_DEVICE_TOP = -69.0
+TAIL_CAP_TOP = -100.0
+TAIL_CORRIDOR = {"iref": 113.4, "vbn": 114.6, "vcas": 115.8, "vref": 117.0, "vplate": 118.2,
+                 "vdd": 119.4, "vss": 120.6, "vrefs": 112.2}
 TAIL_INV_X = -79.4
 TAIL_NAND_X = -101.6
 TAIL_SWITCH_X = -57.5
@@ -1208,47 +1210,225 @@ def tail_enables(b, lanes, left):
         b.rect("m2", min(xs_net) - 0.3, y_track - 0.2, max(xs_net) + 0.3, y_track + 0.2)
 
 
-def tail_reference(b):
-    """reference diode with its cascode, rcas, rref and the vbn capacitor, right of the legs"""
+def corridor(b, net, ys):
+    """met3 line of one net down the right edge, with via2 on each of its met2 lines"""
+    x = TAIL_CORRIDOR[net]
+    b.rect("m3", x - 0.4, min(ys) - 0.4, x + 0.4, max(ys) + 0.4)
+    for y in ys:
+        b.stack(x - 0.4, y - 0.4, x + 0.4, y + 0.4, "m2", "m3")
+
+
+def low(net):
+    return rail_y(TAIL_LOW_RAILS, net)
+
+
+def cascoded_pair(b, x, y, drain):
+    """mirror finger beside its cascode in one tap ring, tops level
+
+    The mirror gate is iref. With drain "iref" the cascode drain is tied to it, as in the
+    reference, otherwise the drain is brought out on met1 to the right.
+    """
     mirror, cascode = SIZE["ref_mirror"], SIZE["ref_cascode"]
-    x, y = 56.0, -22.0
-    row_m = mos_row(b, x, y, mirror["w"], mirror["l"], [("vbn", "t", 0)])
+    top = y + max(mirror["w"], cascode["w"])
+    y_m, y_c = top - mirror["w"], top - cascode["w"]
+    row_m = mos_row(b, x, y_m, mirror["w"], mirror["l"], [("iref", "t", 0)])
     x_c = x + mirror["l"] + 2 * SD + 0.6
-    row_c = mos_row(b, x_c, y, cascode["w"], cascode["l"], [("vcas", "b", 1)])
+    row_c = mos_row(b, x_c, y_c, cascode["w"], cascode["l"], [("vcas", "b", 1)])
+    right = x_c + cascode["l"] + 2 * SD
+    b.rect("nsdm", x - IMPLANT, min(y_m, y_c) - IMPLANT, right + IMPLANT, top + IMPLANT)
+    ring = tap_ring(b, x - 0.6, min(y_m, y_c) - 2.0, right + 2.2, top + 1.0)
 
-    # one nsdm over both devices, as for the switch pairs
-    b.rect("nsdm", x - IMPLANT, y - IMPLANT, x_c + row_c["length"] + IMPLANT,
-           y + mirror["w"] + IMPLANT)
-    ring = tap_ring(b, x - 0.6, y - 2.0, x_c + cascode["l"] + 2 * SD + 0.6, y + mirror["w"] + 1.0)
-
-    # nref bridge, diode from the cascode drain to the mirror gate, source to the ring
+    # nref bridge and the mirror source to the ring
     drain_m, source_c = row_m["strips"][1], row_c["strips"][0]
-    b.rect("m1", drain_m[0], y + 0.5, source_c[2], y + 1.1)
+    b.rect("m1", drain_m[0], y_m + 0.5, source_c[2], y_m + 1.1)
+    strip = row_m["strips"][0]
+    b.rect("m1", strip[0], ring[1] + 0.2, strip[2], strip[3])
+
     pad = row_m["pads"][0]["rect"]
     drain_c = row_c["strips"][1]
     b.rect("m1", drain_c[0], drain_c[1], drain_c[2], pad[3])
-    b.rect("m1", pad[0], pad[1], drain_c[2], pad[3])
-    strip = row_m["strips"][0]
-    b.rect("m1", strip[0], y - 2.05, strip[2], strip[3])
-    pin_drop(b, (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2, rail_y(TAIL_RAILS, "vbn"))
+    if drain == "iref":
+        b.rect("m1", pad[0], pad[1], drain_c[2], pad[3])
+    else:
+        b.rect("m1", drain_c[0], pad[1], right + 1.6, pad[3])
+        pin_drop(b, right + 1.3, (pad[1] + pad[3]) / 2, low(drain))
+    pin_drop(b, (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2, low("iref"))
     gate = row_c["pads"][0]
-    pin_drop(b, (gate["rect"][0] + gate["rect"][2]) / 2, gate["via_y"],
-             rail_y(TAIL_RAILS, "vcas"))
-    pin_drop(b, ring[2] - 0.4, ring[3] - TAP / 2, rail_y(TAIL_RAILS, "vss"))
+    pin_drop(b, (gate["rect"][0] + gate["rect"][2]) / 2, gate["via_y"], low("vcas"))
+    pin_drop(b, ring[2] - TAP / 2, ring[3] - TAP / 2 - 2.0, low("vss"))
+    return ring
 
-    # rcas from vcas to vbn, rref from iref to vcas
-    for name, x_res, y_res, ends in (("rcas", 62.0, -24.0, ("vcas", "vbn")),
-                                      ("rref", 68.0, -27.5, ("iref", "vcas"))):
-        res = SIZE[name]
-        heads = res_high_po(b, x_res, y_res, res["l"], res["segments"])
-        for head, net in zip(heads, ends):
-            pin_drop(b, (head[0] + head[2]) / 2, (head[1] + head[3]) / 2,
-                     rail_y(TAIL_RAILS, net))
 
-    # vbn capacitor
-    cap = mos_cap(b, 74.0, -26.0, "vbn", SIZE["vbn_cap"])
-    drop(b, cap["right"], cap["line"], rail_y(TAIL_RAILS, "vbn"))
-    pin_drop(b, 76.0, cap["ring"][3] - TAP / 2, rail_y(TAIL_RAILS, "vss"))
+def startup(b, x, y):
+    """start-up device from pg to vss, gate on iref"""
+    size = SIZE["startup"]
+    row = mos_row(b, x, y, size["w"], size["l"], [("iref", "t", 0)])
+    ring = tap_ring(b, x - 0.6, y - 1.0, x + row["length"] + 1.4, y + size["w"] + 1.2)
+    strip = row["strips"][0]
+    b.rect("m1", strip[0], ring[1] + 0.2, strip[2], strip[3])
+    drain = row["strips"][1]
+    b.rect("m1", drain[0], drain[1], drain[2] + 0.9, drain[3])
+    pin_drop(b, drain[2] + 0.6, (drain[1] + drain[3]) / 2, low("pg"))
+    pad = row["pads"][0]["rect"]
+    pin_drop(b, (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2, low("iref"))
+    pin_drop(b, ring[0] + TAP / 2, ring[3] - TAP / 2, low("vss"))
+    return ring
+
+
+def pfet_mirror(b, x, y):
+    """pg diode and its two copies, units of two fingers spread along one row in an n-well"""
+    size = SIZE["pmirror"]
+    drains = size["drains"]
+    gates = [("vdd", "t", 0)]
+    columns = ["vdd", "vdd"]
+    for k in spread([size["m"] // 2] * len(drains)):
+        gates += [("pg", "t", 0)] * 2
+        columns += [drains[k], "vdd"]
+    gates.append(("vdd", "t", 0))
+    columns.append("vdd")
+    row = mos_row(b, x, y, size["w"], size["l"], gates, pmos=True)
+    tie_dummies(b, row, "vdd")
+    right = x + row["length"]
+    well = tap_ring(b, x - 0.6, y - 1.2, right + 0.6, y + size["w"] + 1.2, ntap=True)
+    guard = tap_ring(b, well[0] - 0.7, well[1] - 0.7, well[2] + 0.7, well[3] + 0.7)
+    for i, net in enumerate(columns):
+        if net == "vdd":
+            strip = row["strips"][i]
+            b.rect("m1", strip[0], y - 1.25, strip[2], strip[3])
+
+    # drains on buses, each up to its rail, gate line to pg
+    for k, (y_low, y_high) in enumerate(bands(y + 0.2, y + size["w"] - 0.2, len(drains))):
+        net = drains[k]
+        column_bus(b, row, [i for i, n in enumerate(columns) if n == net], y_low, y_high, x, right)
+        drop(b, x + 3.0 + 5.0 * k, (y_low + y_high) / 2, low(net), 0.6)
+    line = gate_line(b, row, "pg", "t", 0, x, right)
+    drop(b, right - 1.0, line, low("pg"), 0.6)
+    pin_drop(b, well[2] - TAP / 2, y + size["w"] / 2, low("vdd"))
+    pin_drop(b, guard[2] - TAP / 2, y + size["w"] / 2, low("vss"))
+    return guard
+
+
+def diode(b, x, y, size, diode_up):
+    """one diode-connected finger in a tap ring, gate pad tied to the drain below the row
+
+    Returns the drain and source strips. With diode_up the drain goes up to its rail and the
+    source is left to the caller, otherwise the source goes up.
+    """
+    row = mos_row(b, x, y, size["w"], size["l"], [("d", "b", 0)])
+    ring = tap_ring(b, x - 0.6, y - 1.3, x + row["length"] + 0.6, y + size["w"] + 0.6)
+    pad = row["pads"][0]["rect"]
+    drain, source = row["strips"][1], row["strips"][0]
+    b.rect("m1", drain[0], pad[1], drain[2], drain[3])
+    b.rect("m1", pad[0], pad[1], drain[2], pad[3])
+    pin_drop(b, ring[0] + TAP / 2, ring[3] - TAP / 2, low("vss"))
+    return ring, drain, source
+
+
+def link(b, head, strip, y):
+    """met2 from a resistor head to a column strip at height y"""
+    hx = (head[0] + head[2]) / 2
+    hy = (head[1] + head[3]) / 2
+    sx = (strip[0] + strip[2]) / 2
+    b.stack(hx - 0.175, hy - 0.3, hx + 0.175, hy + 0.3, "m1", "m2")
+    b.stack(sx - 0.13, y - 0.3, sx + 0.13, y + 0.3, "m1", "m2")
+    b.rect("m2", hx - 0.175, hy - 0.3, hx + 0.175, y + 0.3)
+    b.rect("m2", min(hx, sx) - 0.175, y - 0.3, max(hx, sx) + 0.175, y + 0.3)
+
+
+def resistor(b, x, y, name, ends):
+    """a resistor of even segments, both heads at the bottom, each up to its rail"""
+    res = SIZE[name]
+    heads = res_high_po(b, x, y, res["l"], res["segments"])
+    for head, net in zip(heads, ends):
+        if net:
+            pin_drop(b, (head[0] + head[2]) / 2, (head[1] + head[3]) / 2, low(net))
+    return heads
+
+
+def gate_caps(b, x0, y_top):
+    """gate capacitors in rows of shared tap rings, each net on a lane of its own"""
+    size = SIZE["gate_caps"]
+    w, l, per_row = size["w"], size["l"], size["per_row"]
+    nets = [net for net, _ in size["nets"]]
+    fingers = [(net, "t", lane) for lane, (net, count) in enumerate(size["nets"])
+               for _ in range(count)]
+    rows = [fingers[i:i + per_row] for i in range(0, len(fingers), per_row)]
+    height = w + 0.58 + 0.6 + LANE * (len(nets) - 1) + 0.7 + TAP
+    lines = {net: [] for net in nets}
+    ring_bottoms = []
+    for k, gates in enumerate(rows):
+        y0 = snap(y_top - TAP - (k + 1) * height + 0.7 + TAP)
+        row = mos_row(b, x0, y0, w, l, gates)
+        length = row["length"]
+        ring = tap_ring(b, x0 - 0.6, y0 - 0.7, x0 + length + 0.6,
+                        y0 + w + 0.58 + 0.6 + LANE * (len(nets) - 1))
+        for strip in row["strips"]:
+            b.rect("m1", strip[0], y0 - 0.75, strip[2], strip[3])
+        for lane, net in enumerate(nets):
+            if any(gate[0] == net for gate in gates):
+                x_to = TAIL_CORRIDOR[net] + 0.4
+                lines[net].append(gate_line(b, row, net, "t", lane, x0, x_to))
+        b.rect("m1", ring[2] - TAP, ring[1], TAIL_CORRIDOR["vss"] + 0.4, ring[1] + TAP)
+        ring_bottoms.append(ring[1] + TAP / 2)
+    return lines, ring_bottoms
+
+
+def tail_lower(b):
+    """reference, iref copy, pfet mirror, vref string, vcas replica, filters and capacitors"""
+    top = TAIL_DEVICE_TOP
+    rails(b, -TAIL_EDGE, TAIL_CORRIDOR["vss"] + 0.4, TAIL_LOW_RAILS)
+
+    # reference and its copy, start-up device
+    cascoded_pair(b, -117.0, top - 8.0, "iref")
+    cascoded_pair(b, -107.0, top - 8.0, "pg")
+    startup(b, -96.0, top - 4.0)
+
+    # pfet mirror in its well and guard ring
+    pfet_mirror(b, -82.0, top - 12.0)
+
+    # vref string: ra to the diode, the diode onto vplate, rb to vss
+    ring, drain, source = diode(b, -56.0, top - 7.0, SIZE["vref_diode"], False)
+    pin_drop(b, (source[0] + source[2]) / 2, source[3] - 0.3, low("vplate"))
+    heads = resistor(b, -51.0, top - 26.0, "string_top", ("", "vrefs"))
+    link(b, heads[0], drain, drain[1] + 0.3)
+    resistor(b, -44.0, top - 26.0, "string_bottom", ("vplate", "vss"))
+
+    # vcas replica over rt
+    ring, drain, source = diode(b, -36.0, top - 8.0, SIZE["vcas_diode"], True)
+    pin_drop(b, (drain[0] + drain[2]) / 2, drain[3] - 0.3, low("vcas"))
+    heads = resistor(b, -31.0, top - 26.0, "cascode_resistor", ("", "vss"))
+    link(b, heads[0], source, source[1] + 0.3)
+
+    # gate line filter and vref filter
+    resistor(b, -24.0, top - 26.0, "gate_filter", ("iref", "vbn"))
+    resistor(b, -6.0, top - 26.0, "filter", ("vrefs", "vref"))
+
+    # plate capacitor, top plate up to vplate, bottom plate up to vss
+    cap = SIZE["plate_cap"]
+    x_cap, y_cap = 46.0, top - 4.0 - cap - 0.14 - 1.5 - 1.0
+    plate = mim(b, x_cap, y_cap, cap, cap, straps="v", join="t", join_gap=1.5)
+    bar = plate["bar"]
+    x_bar = snap(x_cap + cap / 2)
+    b.stack(x_bar - 0.4, bar[1], x_bar + 0.4, bar[3], "m3", "m4")
+    b.rect("m3", x_bar - 0.4, bar[1], x_bar + 0.4, low("vplate"))
+    b.stack(x_bar - 0.4, low("vplate") - 0.4, x_bar + 0.4, low("vplate") + 0.4, "m2", "m3")
+    edge = plate["plate"]
+    b.rect("m3", edge[0], edge[1], edge[0] + 0.8, low("vss") + 0.4)
+    b.stack(edge[0], low("vss") - 0.4, edge[0] + 0.8, low("vss") + 0.4, "m2", "m3")
+
+    # gate capacitors, joined to their lines down the right edge
+    lines, ring_bottoms = gate_caps(b, -114.0, TAIL_CAP_TOP)
+    top_rails = {net: rail_y(TAIL_RAILS, net) for net, _, _ in TAIL_RAILS}
+    for net in TAIL_CORRIDOR:
+        ys = [low(net)] + lines.get(net, [])
+        if net in top_rails:
+            ys.append(top_rails[net])
+        if net == "vss":
+            x = TAIL_CORRIDOR[net]
+            for y in ring_bottoms:
+                b.stack(x - 0.4, y - 0.2, x + 0.4, y + 0.2, "m1", "m2")
+            ys += ring_bottoms
+        corridor(b, net, ys)
 
 
 def build_tail(labels=True):
@@ -1260,9 +1440,9 @@ def build_tail(labels=True):
     hp, lp = SIZE["hp_legs"], SIZE["lp_legs"]
     lanes_total = len(hp["legs"]) + len(lp["legs"])
     y_cascode = TAIL_LANE_TOP + BAR_GAP + BAR / 2
-    x_lp = TAIL_LEGS_RIGHT - leg_half(lp)
-    x_hp = x_lp - leg_half(lp) - TAIL_LEGS_GAP - leg_half(hp)
-    left = snap(x_hp - leg_half(hp) - 1.0)
+    left = TAIL_LEGS_LEFT
+    x_hp = snap(left + 1.0 + leg_half(hp))
+    x_lp = snap(x_hp + leg_half(hp) + TAIL_LEGS_GAP + leg_half(lp))
     parts = {"lp": tail_legs(b, x_lp, y_cascode, lp, 0, lanes_total, left),
              "hp": tail_legs(b, x_hp, y_cascode, hp, len(lp["legs"]), lanes_total, left)}
     lanes = {}
@@ -1283,31 +1463,12 @@ def build_tail(labels=True):
     vbn = sorted(parts[mode]["lines"]["vbn"] for mode in parts)
     b.rect("m2", left - 1.0, vbn[0] - 0.2, left, vbn[1] + 0.2)
     drop(b, left - 0.5, vbn[1], rail_y(TAIL_RAILS, "vbn"))
-    for mode, x in (("lp", x_lp + 12.0), ("hp", x_hp - 25.0)):
+    for mode, x in (("lp", x_lp + 12.0), ("hp", x_hp - 30.0)):
         ring_c = parts[mode]["rings"][1]
         pin_drop(b, x, ring_c[3] - TAP / 2, rail_y(TAIL_RAILS, "vss"))
 
     tail_enables(b, lanes, left)
-    tail_reference(b)
-
-    # vcas capacitor right of the legs
-    cap = mos_cap(b, 52.0, -43.0, "vcas", SIZE["vcas_cap"])
-    drop(b, cap["right"], cap["line"], rail_y(TAIL_RAILS, "vcas"))
-    pin_drop(b, 110.0, cap["ring"][3] - TAP / 2, rail_y(TAIL_RAILS, "vss"))
-
-    # vref filter below the legs: the string on the right, its capacitor on the left
-    ring_m = min((parts[mode]["rings"][0] for mode in parts), key=lambda ring: ring[1])
-    cap = mos_cap(b, -70.0, ring_m[1] - 3.0 - SIZE["vref_cap"]["w"] - 1.79, "vref",
-                  SIZE["vref_cap"])
-    drop(b, -24.0, cap["line"], rail_y(TAIL_RAILS, "vref"))
-    pin_drop(b, -40.0, cap["ring"][3] - TAP / 2, rail_y(TAIL_RAILS, "vss"))
-    flt = SIZE["filter"]
-    height = flt["l"] / flt["segments"] + 2 * RES_HEAD
-    first, last = res_high_po(b, 5.0, ring_m[1] - 3.0 - height, flt["l"], flt["segments"])
-    b.stack(*first, "m1", "m2")
-    b.rect("m2", first[0], first[1], first[2], cap["line"] + 0.2)
-    b.rect("m2", cap["right"], cap["line"] - 0.2, first[2], cap["line"] + 0.2)
-    pin_drop(b, (last[0] + last[2]) / 2, (last[1] + last[3]) / 2, rail_y(TAIL_RAILS, "iref"))
+    tail_lower(b)
     return b
 
 
@@ -1315,7 +1476,7 @@ def build_tail(labels=True):
 TOP_TANK_Y = 164.5
 TOP_TAIL_Y = -19.9
 TOP_LINK = (52.0, 54.0)
-TOP_DIVIDER = (98.5, -12.0)
+TOP_PLATE_X = 95.5
 TOP_TRUNKS = [("vss", -89.5), ("vdd", -91.0), ("vcas", -92.5), ("vref", -94.0),
               ("vss", 89.5), ("vdd", 91.0), ("band1", 92.5), ("band2", 94.0)]
 TOP_PORTS = [("vtune", "tank", -120.0), ("band0", "tank", -120.0), ("band1", "tank", -120.0),
@@ -1350,17 +1511,9 @@ def build_vco_core():
             b.rect("m2", xa, y - height / 2, xc, y + height / 2)
             b.stack(x - 0.4, y - 0.4, x + 0.4, y + 0.4, "m2", "m3")
 
-    # vplate divider right of the core, on the tank's vplate rail and the tail's vdd and vss
-    divider = SIZE["plate_divider"]
-    x_top = TOP_DIVIDER[0]
-    x_bottom = snap(x_top + divider["top_segments"] * RES_PITCH)
-    first, last = res_high_po(b, x_top, TOP_DIVIDER[1], divider["top"], divider["top_segments"])
-    low, high = res_high_po(b, x_bottom, TOP_DIVIDER[1], divider["bottom"])
-    plate_y = rail_y(TANK_RAILS, "vplate") + TOP_TANK_Y
-    for head, net_y in ((first, rail_y(TAIL_RAILS, "vdd") + TOP_TAIL_Y),
-                        (low, rail_y(TAIL_RAILS, "vss") + TOP_TAIL_Y),
-                        (last, plate_y), (high, plate_y)):
-        pin_drop(b, (head[0] + head[2]) / 2, (head[1] + head[3]) / 2, net_y, 0.5)
+    # vplate from the tail to the tank
+    drop(b, TOP_PLATE_X, rail_y(TANK_RAILS, "vplate") + TOP_TANK_Y,
+         rail_y(TAIL_RAILS, "vplate") + TOP_TAIL_Y)
 
     # ports
     for s, net in ((-1, "tankp"), (1, "tankn")):
