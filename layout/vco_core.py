@@ -38,6 +38,8 @@ SIZE = {
     "plate_cap": 22.0,
     "switch_on": dict(w=2.0, l=0.15),
     "switch_off": dict(w=1.0, l=0.15),
+    "switch_p": dict(w=4.0, l=0.15),
+    "kick_dummy": dict(w=4.0, l=1.0),
     # gate capacitors as 20 um fingers at l 8, twice the schematic count
     "gate_caps": dict(w=20.0, l=8.0, per_row=27,
                       nets=[("vbn", 64), ("vcas", 32), ("vrefs", 32), ("vref", 4)]),
@@ -1094,7 +1096,7 @@ def tail_legs(b, x_mid, y_c, group, lane_first, lanes, left, tail="tail", bias="
 TAIL_RAILS = [("vplate", -1.0, 0.6), ("band1", -2.0, 0.6), ("band2", -3.0, 0.6), ("hp", -4.0, 0.6),
               ("en", -5.0, 0.6), ("iref", -6.0, 0.6), ("vbn", -7.0, 0.6), ("vcas", -8.0, 0.6),
               ("vref", -9.0, 0.6), ("vdd", -10.2, 1.0), ("vss", -11.8, 1.4)]
-TAIL_EDGE = 122.0
+TAIL_EDGE = 131.5
 TAIL_LEGS_LEFT = -55.22
 TAIL_LEGS_GAP = 1.0
 TAIL_LOGIC_Y = -19.0
@@ -1102,11 +1104,21 @@ TAIL_SWITCH_Y = -32.8
 TAIL_LANE_TOP = -35.0
 
 # lower half: rails below the legs, devices below them, gate capacitors at the bottom
-TAIL_LOW_RAILS = [("iref", -57.0, 0.6), ("vbn", -58.0, 0.6), ("vcas", -59.0, 0.6),
-                  ("vref", -60.0, 0.6), ("vrefs", -61.0, 0.6), ("pg", -62.0, 0.6),
-                  ("vplate", -63.0, 0.6), ("vdd", -64.2, 1.0), ("vss", -65.8, 1.4)]
-TAIL_DEVICE_TOP = -69.0
-TAIL_CAP_TOP = -100.0
+TAIL_LOW_RAILS = [(net, -57.0 - k, 0.6) for k, net in enumerate(
+    ["en_n", "en_on", "hp_n", "hp_on", "lp1_n", "lp1_on", "lp2_n", "lp2_on", "hp1_n", "hp1_on",
+     "hp2_n", "hp2_on", "iref", "vbn", "vcas", "vref", "vrefs", "pg", "vplate"])]
+TAIL_LOW_RAILS += [("vdd", -76.2, 1.0), ("vss", -77.8, 1.4)]
+TAIL_DEVICE_TOP = -81.0
+TAIL_CAP_TOP = -111.0
+TAIL_EDGE_LINES = -127.4
+TAIL_TG = (-112.0, -46.0)
+TAIL_TG_LINES = {"vcas": -128.55, "vdd": -129.5, "vss": -130.45}
+TAIL_KICK = (72.0, -87.0)
+
+# kick compensation: inverter (in, out) and dummy fingers, and the dummy rows
+TAIL_KICKS = [("en_on", "dlb", 22), ("lp1_on", "dl1", 2), ("lp2_on", "dl2", 5),
+              ("hp_on", "dhb", 27), ("hp1_on", "dh1", 4), ("hp2_on", "dh2", 8)]
+TAIL_KICK_ROWS = [["dlb", "dl1"], ["dhb"], ["dl2", "dh1", "dh2"]]
 TAIL_CORRIDOR = {"iref": 113.4, "vbn": 114.6, "vcas": 115.8, "vref": 117.0, "vplate": 118.2,
                  "vdd": 119.4, "vss": 120.6, "vrefs": 112.2}
 TAIL_INV_X = -79.4
@@ -1182,7 +1194,7 @@ def tail_enables(b, lanes, left):
         bridge = (strip_on[0] + strip_off[2]) / 2
         lane = lanes[line]
         pin_drop(b, bridge, middle, lane)
-        b.rect("m2", bridge - 0.3, lane - 0.2, left, lane + 0.2)
+        b.rect("m2", TAIL_TG[0] + 1.0, lane - 0.2, left, lane + 0.2)
 
         # vcas source down to the collector line, vss source down to the ring
         strip = row_on["strips"][0]
@@ -1192,7 +1204,7 @@ def tail_enables(b, lanes, left):
         b.rect("m1", strip[0], ys - 1.7, strip[2], strip[3])
     x_vcas = xs[-1] - 0.8
     b.rect("m2", x_vcas - 0.4, ys - 1.15, xs[0] + 0.3, ys - 0.65)
-    drop(b, x_vcas, ys - 0.9, rail_y(TAIL_RAILS, "vcas"))
+    drop(b, x_vcas, ys - 0.9, low("vcas"))
     ring = tap_ring(b, x_vcas - 1.0, ys - 1.6, xs[0] + 2.35, ys + 3.8)
     pin_drop(b, ring[2] - TAP / 2, ys + 1.0, rail_y(TAIL_RAILS, "vss"))
 
@@ -1206,8 +1218,11 @@ def tail_enables(b, lanes, left):
         else:
             pin_drop(b, x, y_pin, rail_y(TAIL_RAILS, net))
     for net, xs_net in spans.items():
-        y_track = snap(y - 1.0 - 0.8 * TAIL_TRACKS.index(net))
-        b.rect("m2", min(xs_net) - 0.3, y_track - 0.2, max(xs_net) + 0.3, y_track + 0.2)
+        index = TAIL_TRACKS.index(net)
+        y_track = snap(y - 1.0 - 0.8 * index)
+        x_edge = snap(TAIL_EDGE_LINES + 0.9 * index)
+        b.rect("m2", x_edge - 0.3, y_track - 0.2, max(xs_net) + 0.3, y_track + 0.2)
+        drop(b, x_edge, y_track, low(net), 0.6)
 
 
 def corridor(b, net, ys):
@@ -1315,7 +1330,7 @@ def diode(b, x, y, size, diode_up):
     source is left to the caller, otherwise the source goes up.
     """
     row = mos_row(b, x, y, size["w"], size["l"], [("d", "b", 0)])
-    ring = tap_ring(b, x - 0.6, y - 1.3, x + row["length"] + 0.6, y + size["w"] + 0.6)
+    ring = tap_ring(b, x - 0.6, y - 1.3, x + row["length"] + 1.0, y + size["w"] + 1.6)
     pad = row["pads"][0]["rect"]
     drain, source = row["strips"][1], row["strips"][0]
     b.rect("m1", drain[0], pad[1], drain[2], drain[3])
@@ -1359,8 +1374,8 @@ def gate_caps(b, x0, y_top):
     for k, gates in enumerate(rows):
         y0 = snap(y_top - TAP - (k + 1) * height + 0.7 + TAP)
         row = mos_row(b, x0, y0, w, l, gates)
-        length = row["length"]
-        ring = tap_ring(b, x0 - 0.6, y0 - 0.7, x0 + length + 0.6,
+        full = per_row * (l + SD) + SD
+        ring = tap_ring(b, x0 - 0.6, y0 - 0.7, x0 + full + 0.6,
                         y0 + w + 0.58 + 0.6 + LANE * (len(nets) - 1))
         for strip in row["strips"]:
             b.rect("m1", strip[0], y0 - 0.75, strip[2], strip[3])
@@ -1371,6 +1386,81 @@ def gate_caps(b, x0, y_top):
         b.rect("m1", ring[2] - TAP, ring[1], TAIL_CORRIDOR["vss"] + 0.4, ring[1] + TAP)
         ring_bottoms.append(ring[1] + TAP / 2)
     return lines, ring_bottoms
+
+
+def tail_tg_pfets(b, lanes):
+    """pfets of the cascode gate switches in one well below the lanes, gates on the lower rails"""
+    size = SIZE["switch_p"]
+    w, l = size["w"], size["l"]
+    x_first, y0 = TAIL_TG
+    for p, (line, _, gate) in enumerate(TAIL_SWITCHES):
+        x = x_first + 3.2 * p
+        row = mos_row(b, x, y0, w, l, [(gate, "t", 0)], pmos=True)
+        source, drain = row["strips"]
+        b.rect("m1", source[0], y0 - 1.2, source[2], source[3])
+        b.rect("m1", drain[0], y0 + 1.2, x + 2.2, y0 + 1.8)
+        pin_drop(b, x + 1.9, y0 + 1.5, lanes[line])
+        pad = row["pads"][0]
+        pin_drop(b, (pad["rect"][0] + pad["rect"][2]) / 2, pad["via_y"], low(gate))
+    x_last = x_first + 3.2 * (len(TAIL_SWITCHES) - 1)
+    b.rect("m1", x_first, y0 - 1.2, x_last + 3.5, y0 - 0.6)
+    well = tap_ring(b, x_first - 0.6, y0 - 1.6, x_last + 4.1, y0 + w + 1.18, ntap=True)
+    guard = tap_ring(b, well[0] - 0.7, well[1] - 0.7, well[2] + 0.7, well[3] + 0.7)
+
+    # vcas, vdd and vss leave on met2 past the left edge lines, because the devices below
+    # take every free column under the well
+    for net, x_from, y in (("vcas", x_first + 0.3, y0 - 0.9),
+                           ("vdd", well[0] + TAP / 2, y0 + w / 2 - 1.0),
+                           ("vss", guard[0] + TAP / 2, y0 + w / 2 + 1.0)):
+        x = TAIL_TG_LINES[net]
+        b.stack(x_from - 0.2, y - 0.3, x_from + 0.2, y + 0.3, "m1", "m2")
+        b.rect("m2", x - 0.3, y - 0.3, x_from + 0.2, y + 0.3)
+        drop(b, x, y, low(net), 0.6)
+
+
+def tail_kicks(b):
+    """kick inverters in one row, their dummies in shared rings below, gates on vbn"""
+    x_first, y_inv = TAIL_KICK
+    inverter = build_drv_inv(labels=False)
+    size = SIZE["inv"]
+    gate_y = TAP + 0.44 + size["wn"] + 0.31 + 0.165
+    out_y = TAP + 0.44 + size["wn"] + 1.01 + size["wp"] / 2
+    outputs = {}
+    for j, (net_in, net_out, _) in enumerate(TAIL_KICKS):
+        x = x_first + 2.4 * j
+        b.merge(inverter, x, y_inv)
+        pin_drop(b, x - 0.435, y_inv + gate_y, low(net_in))
+        outputs[net_out] = x + 0.585
+    right = x_first + 2.4 * (len(TAIL_KICKS) - 1) + 1.4
+    vdd_low, vdd_high = cmos_rows(size["wn"], size["wp"])
+    b.rect("m1", right, y_inv - 0.07, right + 2.6, y_inv + TAP + 0.07)
+    b.rect("m1", right, y_inv + vdd_low - 0.07, right + 1.2, y_inv + vdd_high + 0.07)
+    pin_drop(b, right + 2.1, y_inv + TAP / 2, low("vss"))
+    pin_drop(b, right + 0.75, y_inv + (vdd_low + vdd_high) / 2, low("vdd"))
+
+    # dummy rows, each group on a band of its own, gate lines joined at the right
+    dummy = SIZE["kick_dummy"]
+    w, l = dummy["w"], dummy["l"]
+    counts = {net: m for _, net, m in TAIL_KICKS}
+    height = 0.7 + w + 0.58 + 0.6 + TAP
+    x_join = 109.0
+    ring_right = 110.0
+    lines = []
+    for k, nets in enumerate(TAIL_KICK_ROWS):
+        y0 = snap(y_inv - 1.5 - TAP - 0.58 - 0.6 - w - k * height)
+        tap_ring(b, x_first - 0.6, y0 - 0.7, ring_right, y0 + w + 0.58 + 0.6)
+        x = x_first
+        for band, net in zip(bands(y0 + 0.2, y0 + w - 0.2, len(nets)), nets):
+            row = mos_row(b, x, y0, w, l, [("vbn", "t", 0)] * counts[net])
+            end = x + row["length"]
+            out = outputs[net]
+            column_bus(b, row, range(counts[net] + 1), band[0], band[1], min(x, out - 0.3),
+                       max(end, out + 0.3))
+            pin_drop(b, out, y_inv + out_y, (band[0] + band[1]) / 2)
+            lines.append(gate_line(b, row, "vbn", "t", 0, x, x_join + 0.4))
+            x = end + 1.5
+    b.rect("m2", x_join - 0.4, min(lines) - 0.2, x_join + 0.4, max(lines) + 0.2)
+    drop(b, x_join, max(lines), low("vbn"), 0.6)
 
 
 def tail_lower(b):
@@ -1395,7 +1485,10 @@ def tail_lower(b):
 
     # vcas replica over rt
     ring, drain, source = diode(b, -36.0, top - 8.0, SIZE["vcas_diode"], True)
-    pin_drop(b, (drain[0] + drain[2]) / 2, drain[3] - 0.3, low("vcas"))
+    size = SIZE["vcas_diode"]
+    b.rect("m1", drain[0], drain[1], drain[2], drain[1] + size["w"] + 1.1)
+    b.rect("m1", drain[0], drain[1] + size["w"] + 0.5, drain[2] + 0.5, drain[1] + size["w"] + 1.1)
+    pin_drop(b, drain[2] + 0.2, drain[1] + size["w"] + 0.8, low("vcas"))
     heads = resistor(b, -31.0, top - 26.0, "cascode_resistor", ("", "vss"))
     link(b, heads[0], source, source[1] + 0.3)
 
@@ -1468,7 +1561,9 @@ def build_tail(labels=True):
         pin_drop(b, x, ring_c[3] - TAP / 2, rail_y(TAIL_RAILS, "vss"))
 
     tail_enables(b, lanes, left)
+    tail_tg_pfets(b, lanes)
     tail_lower(b)
+    tail_kicks(b)
     return b
 
 
