@@ -1323,12 +1323,8 @@ def pfet_mirror(b, x, y):
     return guard
 
 
-def diode(b, x, y, size, diode_up):
-    """one diode-connected finger in a tap ring, gate pad tied to the drain below the row
-
-    Returns the drain and source strips. With diode_up the drain goes up to its rail and the
-    source is left to the caller, otherwise the source goes up.
-    """
+def diode(b, x, y, size):
+    """one diode-connected finger in a tap ring, gate pad tied to the drain below the row"""
     row = mos_row(b, x, y, size["w"], size["l"], [("d", "b", 0)])
     ring = tap_ring(b, x - 0.6, y - 1.3, x + row["length"] + 1.0, y + size["w"] + 1.6)
     pad = row["pads"][0]["rect"]
@@ -1477,14 +1473,14 @@ def tail_lower(b):
     pfet_mirror(b, -82.0, top - 12.0)
 
     # vref string: ra to the diode, the diode onto vplate, rb to vss
-    ring, drain, source = diode(b, -56.0, top - 7.0, SIZE["vref_diode"], False)
+    ring, drain, source = diode(b, -56.0, top - 7.0, SIZE["vref_diode"])
     pin_drop(b, (source[0] + source[2]) / 2, source[3] - 0.3, low("vplate"))
     heads = resistor(b, -51.0, top - 26.0, "string_top", ("", "vrefs"))
     link(b, heads[0], drain, drain[1] + 0.3)
     resistor(b, -44.0, top - 26.0, "string_bottom", ("vplate", "vss"))
 
     # vcas replica over rt
-    ring, drain, source = diode(b, -36.0, top - 8.0, SIZE["vcas_diode"], True)
+    ring, drain, source = diode(b, -36.0, top - 8.0, SIZE["vcas_diode"])
     size = SIZE["vcas_diode"]
     b.rect("m1", drain[0], drain[1], drain[2], drain[1] + size["w"] + 1.1)
     b.rect("m1", drain[0], drain[1] + size["w"] + 0.5, drain[2] + 0.5, drain[1] + size["w"] + 1.1)
