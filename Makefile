@@ -9,11 +9,12 @@ CORNER ?= tt
 
 all: tables check
 
-# drawn core: gds, magic's netlist, then its parallel fingers merged for simulation
+# drawn core: gds, magic's netlist, then its parallel fingers merged and its couplings under
+# 1 ff moved to ground, which cuts the simulation time by a sixth
 layout:
 	$(PYTHON) layout/vco_core.py --out build/gds
 	$(SIGNOFF) extract layout/extract.toml vco_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice build/layout/vco_core.spice
+	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice build/layout/vco_core.spice --small 1e-15
 
 # the whole vco at the typical corner, figures printed
 vco:

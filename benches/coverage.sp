@@ -25,11 +25,11 @@ destroy all
 
 save v(outp) v(outn) v(tankp) v(tankn) i(vdd) v(vtune) v(vdd)
 save v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.tail) v(xdut.xcore.vcp) v(xdut.xcore.vcn)
-save v(xdut.xcore.xtank.p0p) v(xdut.xcore.xtank.p0n) v(xdut.xcore.xtank.sw0)
-save v(xdut.xcore.xtank.p1p) v(xdut.xcore.xtank.p1n) v(xdut.xcore.xtank.sw1)
-save v(xdut.xcore.xtank.p2p) v(xdut.xcore.xtank.p2n) v(xdut.xcore.xtank.sw2)
+save v(xdut.xcore.xtank_p0p) v(xdut.xcore.xtank_p0n) v(xdut.xcore.xtank_sw0)
+save v(xdut.xcore.xtank_p1p) v(xdut.xcore.xtank_p1n) v(xdut.xcore.xtank_sw1)
+save v(xdut.xcore.xtank_p2p) v(xdut.xcore.xtank_p2n) v(xdut.xcore.xtank_sw2)
 save v(xdut.xbuf.source_p) v(xdut.xbuf.source_n)
-save v(xdut.xcore.xtail.mlb) v(xdut.xcore.xtail.mhb)
+save v(xdut.xcore.xtail_mlb) v(xdut.xcore.xtail_mhb)
 foreach code 0 1 2 3 4 5 6 7
   foreach tune 0.2 0.9 1.6
     alterparam band = $code
@@ -43,8 +43,8 @@ foreach code 0 1 2 3 4 5 6 7
     let vtn = v(tankn)
     let vgp = v(xdut.xcore.gp)
     let vgn = v(xdut.xcore.gn)
-    let vmlp = v(xdut.xcore.xtail.mlb)
-    let vmhp = v(xdut.xcore.xtail.mhb)
+    let vmlp = v(xdut.xcore.xtail_mlb)
+    let vmhp = v(xdut.xcore.xtail_mhb)
     wrdata coverage_b{$code}_v{$tune}.dat vout vtank idd vtp vtn vgp vgn vmlp vmhp
 
     * gate-source, gate-drain and channel-less gate-body peaks
@@ -55,12 +55,12 @@ foreach code 0 1 2 3 4 5 6 7
     let peaks[3] = vecmax(abs(v(xdut.xcore.gn)-v(xdut.xcore.tail)))
     let peaks[4] = vecmax(abs(v(vtune)-v(xdut.xcore.vcp)))
     let peaks[5] = vecmax(abs(v(vtune)-v(xdut.xcore.vcn)))
-    let peaks[6] = vecmax(abs(v(xdut.xcore.xtank.sw0)-v(xdut.xcore.xtank.p0p)))
-    let peaks[7] = vecmax(abs(v(xdut.xcore.xtank.sw0)-v(xdut.xcore.xtank.p0n)))
-    let peaks[8] = vecmax(abs(v(xdut.xcore.xtank.sw1)-v(xdut.xcore.xtank.p1p)))
-    let peaks[9] = vecmax(abs(v(xdut.xcore.xtank.sw1)-v(xdut.xcore.xtank.p1n)))
-    let peaks[10] = vecmax(abs(v(xdut.xcore.xtank.sw2)-v(xdut.xcore.xtank.p2p)))
-    let peaks[11] = vecmax(abs(v(xdut.xcore.xtank.sw2)-v(xdut.xcore.xtank.p2n)))
+    let peaks[6] = vecmax(abs(v(xdut.xcore.xtank_sw0)-v(xdut.xcore.xtank_p0p)))
+    let peaks[7] = vecmax(abs(v(xdut.xcore.xtank_sw0)-v(xdut.xcore.xtank_p0n)))
+    let peaks[8] = vecmax(abs(v(xdut.xcore.xtank_sw1)-v(xdut.xcore.xtank_p1p)))
+    let peaks[9] = vecmax(abs(v(xdut.xcore.xtank_sw1)-v(xdut.xcore.xtank_p1n)))
+    let peaks[10] = vecmax(abs(v(xdut.xcore.xtank_sw2)-v(xdut.xcore.xtank_p2p)))
+    let peaks[11] = vecmax(abs(v(xdut.xcore.xtank_sw2)-v(xdut.xcore.xtank_p2n)))
     let peaks[12] = vecmax(abs(v(tankp)-v(xdut.xbuf.source_p)))
     let peaks[13] = vecmax(abs(v(tankn)-v(xdut.xbuf.source_n)))
     let peaks[14] = vecmax(abs(v(tankp)-v(vdd)))

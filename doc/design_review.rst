@@ -86,8 +86,9 @@ checked against the first-cut circuit.
    * - R10
      - low
      - core_top fed VB from an ideal source.
-     - core_top will include vbgen. Not built yet.
-     - pending (core_top).
+     - core_top runs the extracted vco_core with vbgen, the buffer, the
+       inductor and the divider load.
+     - row core_top of the drawn core's configuration.
    * - R11
      - low
      - Varactor bias resistors of 20 kOhm add FM noise.
@@ -131,7 +132,129 @@ checked against the first-cut circuit.
      - medium
      - Extracted coverage is judged only at the top frequency, so layout
        capacitance on the varactor nodes could cut the overlap unseen.
-     - The drawn core's configuration will carry coverage bottom, top and
-       overlap rows in both modes at every corner, on the whole circuit with
-       the extracted vco_core. Not built yet.
-     - pending (kaivo_core).
+     - Every bench of the sign-off configuration simulates the extracted
+       vco_core, so the coverage rows judge the drawn core in both modes at
+       every corner.
+     - rows coverage_bottom, coverage_top and band_overlap, on the extracted
+       core.
+
+Review of the first-cut circuit and of the revised plan
+-------------------------------------------------------
+
+The first cut was read as a netlist, with its sign-off waveforms, hand analysis
+and single-corner runs (cases D1 to D8), and the revised plan was read by hand
+calculation (cases P1 to P5). The repairs are in the circuit, and each case is
+held by a row of the project's configuration or recorded by a make target.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - The tail current's noise at 1 MHz was 1.7 nA/sqrt(Hz) in HP, the
+       reference diode's flicker times the mirror ratio, about -100 dBc/Hz
+       through pushing.
+     - The gate line is filtered by 100 kOhm and 82 pF (8.6 us), and the
+       mirror fingers are 4 um by 1 um. The tail_noise bench reads 0.11 to
+       0.14 nA/sqrt(Hz) in HP and 0.06 to 0.07 in LP over the corners.
+     - row tail_noise (HP, at most 0.2 nA/sqrt(Hz)) at every corner;
+       ``make pushing`` records the pushing at band 4.
+   * - D2
+     - high
+     - The IREF pin sat at 1.49 V at ss_cold with VDD at 1.62 V, because
+       VREF was made by lifting it.
+     - IREF enters the reference diode, so the pin sits at one Vgs (0.79 V
+       at tt, 0.82 V at ss_cold). VREF, VCAS and VPLATE come from a cascoded
+       copy of IREF through a pfet mirror. The benches feed IREF from a pfet
+       mirror on its own supply.
+     - row iref_headroom (at least 0.45 V) at every corner in both modes.
+   * - D3
+     - medium
+     - The frequency stepped by up to 59 MHz at a mode change, and the
+       tuning slope peaks near 700 MHz/V.
+     - The varactor's share of the swing is halved (4 pF coupling against
+       an 80-finger varactor), which cuts the step to 45 MHz at tt on the
+       schematic. About 34 MHz of the step is there with the varactor in
+       depletion too, so it comes from the pair's and the junctions'
+       capacitance and stays.
+     - the modeswitch bench prints f_step_mhz at band 0, VTUNE 0.2 V;
+       ``make slope`` records the slope of every band.
+   * - D4
+     - medium
+     - The pair's triode margin was -1 mV at ss_hot, HP, band 0, VTUNE
+       1.6 V, and the mirror drain dipped to 70 to 88 mV at ss_cold.
+     - VB is Vgs + 0.37 V in place of + 0.45 V. The cascode gates are
+       switched by transmission gates, and VCAS puts the mirror drains near
+       20 uA times 16 kOhm.
+     - rows triode_margin (at least 0 V) and mirror_drain (at least
+       0.15 V) on the coverage bench at every corner in both modes.
+   * - D5
+     - medium
+     - The on-state bank switches saw 2.03 V gate to plate at ff_cold.
+     - The on-state plates sit at VPLATE (0.13 to 0.16 V) in place of VSS.
+     - row gate_stress (vstress_max_v at most 1.98 V) at every corner.
+   * - D6
+     - medium
+     - One varactor instance with nf = 40 had a Q of 28, against 144 for
+       separate fingers, and Magic extracts one device per finger.
+     - Every multi-finger device is written as one finger with m = N. The
+       coverage figures at tt moved by under 6 MHz, and the HP tank swing
+       rose from 1182 to 1254 mV before the tank was re-centred.
+     - every bench of the sign-off configuration simulates the extracted
+       core, whose fingers are merged back into m = N.
+   * - D7
+     - low
+     - LP ran at 38% of the HP core current.
+     - Not changed, because a third costs the LP swing at ss_hot (124 mV
+       against 150 mV at 34.5%) or drives HP into triode at 33%. The reason
+       is in the design failures.
+     - rows current_low and swing_low.
+   * - D8
+     - note
+     - Settling after EN and HP edges is to be recorded over five time
+       constants of the slowest bias line.
+     - ``make settling`` runs the start-up and both mode changes for 43 us
+       (five times the gate line's 8.6 us) at tt and records swing and
+       frequency against their settled values. It has not been run on the
+       repaired circuit yet, and stands in the pending list.
+     - ``make settling`` (outside CI), pending.
+   * - P1
+     - high
+     - Staggered varactor references cannot sit above VDD - abs(Vtp), so
+       the window stays about 0.2 to 0.9 V.
+     - No staggering. The peak slope stays the window's, and the step and
+       the slope are reported.
+     - the modeswitch step figure and ``make slope``.
+   * - P2
+     - medium
+     - The varactor bias resistors' noise reaches the varactors whole if
+       VREF is a large capacitance.
+     - VREF keeps 4.9 pF behind 400 kOhm, and the copy's own flicker is
+       filtered on the string top behind that filter. The bias resistors are
+       0.8 kOhm.
+     - row bias_noise at every corner.
+   * - P3
+     - high
+     - A copy of IREF that stops while EN is low restarts VREF at each wake.
+     - The copy and its filters run while EN is low. The standby current is
+       about 59 uA at tt (IREF, its copy and leakage).
+     - row wake_drift; osc prints idd_off_ua.
+   * - P4
+     - high
+     - Switching a leg dumps charge on the gate line, which recovers with the
+       filter's time constant.
+     - 82 pF on the gate line and dummy fingers on the inverse enables that
+       take the charge back (kick at most 1.5 mV, 1.4% of the current).
+     - ``make settling``.
+   * - P5
+     - medium
+     - Injecting every node class in one transient costs too much CPU.
+     - The model, with its tank and gate injections and static-step
+       sensitivities, comes with the phase-noise model.
+     - pending (model); .ci/run prints its CPU time.

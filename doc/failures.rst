@@ -207,3 +207,64 @@ from the tap ring, so the capacitors are drawn as 20 um fingers in rows, each
 row in its own ring. Widening the MIM strap pitch to 6 um shortened the join
 bar of CA so that it no longer covered its via3 column (m4.3_a in KLayout,
 met4.3-via3.4 in Magic), so CA keeps a 3 um pitch.
+
+Mirror drains at ss_cold
+------------------------
+
+In the first cut the tail mirror's drains sat at 0.06 to 0.09 V at ss_cold in
+both modes, and the HP tail current was starved (5.35 mA against 6.97 mA).
+
+Cause: the cascode gate lines were switched to VCAS by nfets alone, which at
+1.62 V and ss_cold work near threshold, so in a transient the lines stopped
+near 0.9 V. An operating point hides this.
+
+Fix: transmission gates (an nfet and a pfet on the inverse enable) switch the
+cascode gates. The mirror drains now sit at 0.18 to 0.32 V over the corners.
+
+Kick on the filtered gate line
+------------------------------
+
+With L 1 um mirror fingers and 82 pF on the filtered gate line, vbn rose
+9.3 mV at EN (8% of the tail current), and the VB generator's copy lifted VB by
+about 25 mV. A mode change moved vbn by about 5 mV. The line recovers only
+with the filter's 8.6 us.
+
+Cause: a leg that turns on releases part of its mirrors' channel charge onto
+the gate line.
+
+Fix: dummy fingers on vbn, with source and drain on the inverse of each leg's
+enable, take the same charge back with their own channel, so they track Vth
+and Cox. The kick is now 1.5 mV or less at every corner.
+
+Varactor bias noise from the copy of IREF
+-----------------------------------------
+
+The first VREF string read 4.64 nV/sqrt(Hz) at tt and 5.71 nV/sqrt(Hz) at
+ff_cold at 1 MHz, against 3 nV/sqrt(Hz).
+
+Cause: the copy's flicker current (about 7 pA/sqrt(Hz)) into the 37 kOhm
+string gives about 250 nV/sqrt(Hz) at the string top, which the 400 kOhm
+filter takes only about 60 times down.
+
+Fix: 40 pF of MOS capacitance on the string top, behind the filter, so the
+varactor bias network does not see it. With the tank's 0.8 kOhm bias
+resistors the row reads 2.28 nV/sqrt(Hz) at tt on the schematic.
+
+VCAS and the copy at 1.62 V
+---------------------------
+
+A VCAS buffered by a source follower from a two-diode stack did not fit under
+1.62 V: the bias settled with no tail current and the pin at 1.30 V, so it was
+dropped. An uncascoded copy of IREF, or one cascoded from the pin, ran 8 to 20%
+low at ss_cold, because its Vds fell to 0.11 V. The copy is now cascoded from
+VCAS like the reference, with a small start-up device that draws current from
+the pfet diode while VCAS is still low.
+
+LP current against a third of HP
+--------------------------------
+
+LP at 10 fingers a unit against 19 for HP (34.5%) dropped the LP swing at
+ss_hot, band 7, VTUNE 0.2 V from 164 to 124 mV and stretched start-up to
+105 ns. HP at 22 fingers (33%) gave a 1.32 V tank swing and a triode margin
+of -65 mV at ss_hot, band 0. LP therefore stays at 11 fingers against 18
+(38%).

@@ -1,4 +1,9 @@
-"""Merge the parallel fingers of Magic's extracted netlist into one instance with m = N."""
+"""Merge the parallel fingers of Magic's extracted netlist into one instance with m = N.
+
+Coupling capacitors below a threshold between two nets that are not ground are moved to
+ground on both nets, which keeps every net's total capacitance and takes their off-diagonal
+terms out of the simulator's matrix.
+"""
 
 import argparse
 import re
@@ -59,9 +64,9 @@ def parse_mos(fields, where):
     return drain, gate, source, body, fields[5], parameters
 
 
-def merge(text):
+def merge(text, ground="vss", small=0.0):
     """The netlist with each group of parallel fingers as one instance of m = N."""
-    out, groups = [], OrderedDict()
+    out, groups, grounded = [], OrderedDict(), OrderedDict()
     inside = False
     for line_number, line in logical_lines(text):
         fields = line.split()
@@ -90,6 +95,10 @@ def merge(text):
                 side = areas["low"] if net == low and (net != high or area == "ad") else areas["high"]
                 side[0] += number(parameters[area], where)
                 side[1] += number(parameters[perimeter], where)
+        elif head.startswith("c") and len(fields) == 4 and ground not in fields[1:3] \
+                and number(fields[3], where) < small:
+            for net in fields[1:3]:
+                grounded[net] = grounded.get(net, 0.0) + number(fields[3], where)
         elif head.startswith((".", "x", "c", "r")):
             out.append(("line", line))
         else:
@@ -110,7 +119,9 @@ def merge(text):
             as_, ps = (value / count for value in areas["high"])
             lines.append(f"xfinger{index} {low} {gate} {high} {body} {model} w={w:.6g} l={l:.6g} m={count} "
                          f"ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g}")
-        groups = {}
+        for index, (net, value) in enumerate(grounded.items()):
+            lines.append(f"cground{index} {net} {ground} {value:.6g}")
+        groups, grounded = {}, {}
     return "\n".join(lines) + "\n"
 
 
@@ -118,10 +129,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("extracted", help="Magic's netlist from signoff extract")
     parser.add_argument("merged", help="netlist to write")
+    parser.add_argument("--ground", default="vss", help="net that takes the small couplings")
+    parser.add_argument("--small", type=float, default=0.0,
+                        help="coupling capacitors below this many farads go to ground on both nets")
     args = parser.parse_args(argv)
     try:
         text = Path(args.extracted).read_text()
-        merged = merge(text)
+        merged = merge(text, args.ground, args.small)
     except (OSError, NetlistError) as error:
         print(f"error: {args.extracted}: {error}", file=sys.stderr)
         return 1

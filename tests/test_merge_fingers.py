@@ -69,3 +69,19 @@ def test_missing_file_fails_with_a_message(tmp_path, capsys):
     assert main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
     assert "none.spice" in capsys.readouterr().err
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_small_couplings_go_to_ground_on_both_nets():
+    text = (CASES / "extracted_fingers.spice").read_text().replace(
+        "C0 D VSS 1.2f", "C0 D VSS 1.2f\nC1 D G 0.4f\nC2 G S 3f\nC3 S D 0.2f")
+    merged = merge(text, "VSS", 1e-15).splitlines()
+    assert "C2 G S 3f" in merged
+    assert not any(line.startswith(("C1 ", "C3 ")) for line in merged)
+    grounded = {line.split()[1]: float(line.split()[3]) for line in merged if line.startswith("cground")}
+    assert grounded == pytest.approx({"D": 0.6e-15, "G": 0.4e-15, "S": 0.2e-15})
+    assert all(line.split()[2] == "VSS" for line in merged if line.startswith("cground"))
+
+
+def test_no_threshold_keeps_every_coupling():
+    text = (CASES / "extracted_fingers.spice").read_text().replace("C0 D VSS 1.2f", "C0 D VSS 1.2f\nC1 D G 0.4f")
+    assert "C1 D G 0.4f" in merge(text)

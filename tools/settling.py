@@ -73,8 +73,8 @@ def settle(times, swing, frequency):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--span", type=float, default=15e-6,
-                        help="run length in s, five time constants of the slowest bias line")
+    parser.add_argument("--span", type=float, default=43e-6,
+                        help="run length in s, five time constants of the 8.6 us gate line")
     parser.add_argument("--out", default="build/settling")
     parser.add_argument("--record", default="doc/settling.rst")
     parser.add_argument("--plot", default="doc/plots/settling_tt.png")
