@@ -28,14 +28,14 @@ test:
 
 # the tests, then every sign-off configuration whole
 check: test layout
-	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 tables:
 	$(PYTHON) sizing/gmid.py tables
 	$(PYTHON) sizing/varactor_cv.py
 
 signoff: layout
-	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 startup-check:
 	$(PYTHON) tools/startup_check.py --config $(CONFIG) --record doc/startup_check.rst

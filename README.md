@@ -10,9 +10,11 @@ VDD and the tank can swing about 1.1 V differential without driving the
 pair into triode. The HP pin selects a high-performance mode or a low-power
 mode at about 40% of the core current.
 
-This is the first cut: every block is transistors, simulated on the
-schematic with estimated wire loads. Nothing is drawn yet, and the
-phase-noise model is not built.
+Every block is transistors. The core (tank, pair and tail) is drawn by
+layout/vco_core.py, checked by Magic, KLayout and netgen, and simulated as
+extracted in every bench. The VB generator and the buffer are still
+simulated on the schematic with estimated wire loads. The phase-noise model
+is not built yet.
 
 ```
                   VDD (centre tap)
@@ -25,7 +27,8 @@ phase-noise model is not built.
              M1 gate         M2 gate            RB from each gate to VB
               \____________________/
                         | TAIL
-  IREF 20 uA --> [tail: LP and HP legs weighted by BAND[2:1], VREF] <-- EN, HP
+  IREF 20 uA --> [tail: filtered gate line, LP and HP legs weighted by BAND[2:1],
+                  copy of IREF for VREF, VPLATE and VCAS] <-- EN, HP
                  [VB generator: replica, one-shot fast charge] --> VB <-- EN
   TANKP/TANKN --> [buffer: source followers, coupling caps] --> OUTP/OUTN --> divider
 ```
@@ -89,23 +92,29 @@ whole on every configuration in signoff/):
 
     make check
 
-`make sim BENCH=coverage CORNER=ss_hot` runs one bench at one corner,
-`make tables` regenerates the gm/ID and varactor tables, `make
-startup-check` reruns the start-up bench with a tighter solver tolerance,
-`make crossings` runs every bench at corner crossings outside the sign-off
-set, `make wake` records the frequency over 4 us after EN, and `make plots`
-redraws the datasheet plots from the last sign-off run. The last four
-record their results in doc/ and are not part of CI. `.ci/run` installs the
-tools, builds the tables and runs `make check` from a clean clone.
+`make layout` draws the core, extracts it and merges its fingers for
+simulation (`make check` does this first). `make sim BENCH=coverage
+CORNER=ss_hot` runs one bench at one corner, and `make tables` regenerates
+the gm/ID and varactor tables. These targets record their results in doc/
+and are not part of CI: `make startup-check` reruns the start-up bench with
+a tighter solver tolerance, `make crossings` runs every bench at corner
+crossings outside the sign-off set, `make settling` records swing and
+frequency for five time constants of the gate line after EN and HP edges,
+`make pushing` records the frequency pushing by the tail current, `make
+slope` records the tuning slope of every band, and `make plots` redraws the
+datasheet plots from the last sign-off run. `.ci/run` installs the tools,
+builds the tables and runs `make check` from a clean clone, and prints its
+wall and CPU time.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block, with wire-load estimates |
+| cells/ | one hand-written SPICE subcircuit a block, with wire-load estimates of the undrawn blocks |
+| layout/ | the gdstk script of the drawn core, its extraction set-up and the finger merge |
 | benches/ | ngspice decks, the bench fixture and the divider load |
 | kaivo/ | frequency, swing and settling extraction, and each bench's post script |
 | sizing/ | gm/ID and varactor sweeps, with their generated tables |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review, design failures, and the records of the start-up check, the corner crossings and the frequency after wake |
-| tests/ | pytest tests of the extraction module and their cases |
+| signoff/ | the sign-off configurations (the whole VCO, and the drawn core alone), the locked limits and the pending list |
+| doc/ | datasheet, design review, design failures, and the records of the make targets above |
+| tests/ | pytest tests of the extraction module and the finger merge, their cases, and the planted faults |
