@@ -26,7 +26,7 @@ def main():
     parser.add_argument("--gds", required=True)
     parser.add_argument("--out", required=True)
     parser.add_argument("--cell")
-    parser.add_argument("--width", type=int, default=1600)
+    parser.add_argument("--width", type=int, default=700)
     args = parser.parse_args()
 
     view = lay.LayoutView()
