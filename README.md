@@ -35,46 +35,54 @@ is not built yet.
 
 ## Results
 
-Every row of the specification, as judged by `signoff run signoff/kaivo.toml`, the
-last step of `.ci/run`, on the schematic with estimated wire loads. The corners are
-tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V,
--40 C), with the kit's res and cap corners, in both modes where the row asks. The
-seeds are fixed, so a rerun reproduces these figures, and build/signoff/kaivo/spec/values.csv
-holds every value of the run. Phase noise waits for the model, and the drawn core's
-row waits for its layout. The figures are those of `.ci/run` on a clean clone of
-commit fbb62a4 on 2026-12-24 (729 s on 8 cores), whose verdict is SIGNOFF OPEN.
+Every row of the specification and of the project's own configuration, as
+judged by `signoff run signoff/kaivo.toml` and `signoff run
+signoff/kaivo_core.toml`, the last steps of `.ci/run`. The corners are tt
+(1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold
+(1.98 V, -40 C), with the kit's res and cap corners, in both modes where the
+row asks. Every whole-circuit bench simulates the drawn core as extracted
+(capacitance only, fingers merged), with the VB generator and the buffer on
+their schematics and estimated wire loads; tail_noise simulates the tail's
+schematic alone. The figures are those of `.ci/run` on a clean clone of
+commit 1101753 on 2026-12-24 (3166 s wall and 385 core-minutes of CPU on 8 cores).
+Its verdict was SIGNOFF FAIL for signoff/kaivo.toml, because the coverage bench
+reached its 30-minute limit after 20 to 22 of its 24 points in every run; the
+limit has since been raised to 60 minutes, which has not been run yet. The
+coverage figures below are read from the points that finished. The drawn core's
+configuration gave SIGNOFF PASS (DRC, LVS, PEX, core_top and the layout fault).
+The seeds are fixed, so a rerun reproduces the figures.
 
-| Row | Limit | Figure at tt | Worst over corners | Source | Status |
-|---|---|---|---|---|---|
-| function_tt | at least 1700 and at most 2200 MHz | 1858 (tt hp=1) | 1858 (tt hp=1) | schematic, bench osc | met |
-| function | at least 1700 and at most 2200 MHz | 1858 (tt hp=1) | 1726 (ss_hot hp=1) | schematic, bench osc | met |
-| coverage_bottom | at most 1700 MHz | 1544 (tt hp=1) | 1675 (ff_cold hp=1) | schematic, bench coverage | met |
-| coverage_top | at least 2200 MHz | 2375 (tt hp=0) | 2261 (ss_hot hp=0) | schematic, bench coverage | met |
-| band_overlap | at least 20 MHz | 76.01 (tt hp=1) | 44.38 (ff_cold hp=0) | schematic, bench coverage | met |
-| startup | at most 150 ns | 32.01 (tt hp=1) | 89.51 (ss_cold hp=0) | schematic, bench startup | met |
-| mode_switch | at most 150 ns | 44.67 (tt) | 85.33 (ss_cold) | schematic, bench modeswitch | met |
-| swing_high | at least 200 mV | 463.4 (tt hp=1) | 420.7 (ss_cold hp=1) | schematic, bench coverage | met |
-| swing_low | at least 150 mV | 204.7 (tt hp=0) | 163.0 (ss_cold hp=0) | schematic, bench coverage | met |
-| swing_low_mismatch | at least 150 mV | 216.7 (tt hp=0 sample 9) | 216.7 (tt hp=0 sample 9) | schematic, bench startup | met |
-| current_high | at most 10 mA | 6.599 (tt hp=1) | 6.599 (tt hp=1) | schematic, bench coverage | met |
-| current_low | at most 3.5 mA | 3.074 (tt hp=0) | 3.074 (tt hp=0) | schematic, bench coverage | met |
-| pn_high | at most -110 dBc/Hz | not built | not built | model | pending (model not built) |
-| pn_low | at most -100 dBc/Hz | not built | not built | model | pending (model not built) |
-| pn_high_stretch | at most -116 dBc/Hz | not built | not built | model | stretch, pending (model not built) |
-| pn_range_stretch | at least 12 dB | not built | not built | model | stretch, pending (model not built) |
-| model_amplitude | at most 15 % | not built | not built | model | pending (model not built) |
-| core_top (drawn core) | at least 2200 MHz | not built | not built | extracted layout, bench core_top | pending (vco_core not drawn) |
+| Row | Limit | Figure at tt | Worst over corners | Status |
+|---|---|---|---|---|
+| function_tt | at least 1700 and at most 2200 MHz | 1834 (tt hp=1) | 1834 (tt hp=1) | met |
+| function | at least 1700 and at most 2200 MHz | 1853 (tt hp=0) | 1712 (ss_hot hp=1) | met |
+| coverage_bottom | at most 1700 MHz | 1512 (tt hp=0, partial) | 1704 (ff_cold hp=1, band 7 not reached) | timed out (20 to 22 of 24 points a run); 1655 MHz at ff_cold HP band 7 VTUNE 0.2 V in a separate osc run |
+| coverage_top | at least 2200 MHz | 2341 (tt hp=0) | 2247 (ss_hot hp=0) | timed out (20 to 22 of 24 points a run); band 0 was reached |
+| band_overlap | at least 20 MHz | 116 (tt hp=0, partial) | 88.4 (ff_cold hp=1, partial) | timed out (20 to 22 of 24 points a run) |
+| startup | at most 150 ns | 25.83 (tt hp=0) | 47.5 (ss_hot hp=0) | met |
+| mode_switch | at most 150 ns | 7.974 (tt) | 14.85 (ss_cold) | met |
+| swing_high | at least 200 mV | 463 (tt hp=1, partial) | 430 (ss_hot hp=1, partial) | timed out (20 to 22 of 24 points a run) |
+| swing_low | at least 150 mV | 251 (tt hp=0, partial) | 212 (ss_hot hp=0, partial) | timed out (20 to 22 of 24 points a run); 234 mV at ss_hot band 7 VTUNE 0.2 V in the startup bench |
+| swing_low_mismatch | at least 150 mV | 320.6 (tt hp=0 sample 1) | 283.2 (tt hp=0 sample 5) | met |
+| current_high | at most 10 mA | 7.03 (tt hp=1, partial) | | timed out (20 to 22 of 24 points a run) |
+| current_low | at most 3.5 mA | 3.25 (tt hp=0, partial) | | timed out (20 to 22 of 24 points a run) |
+| pn_high | at most -110 dBc/Hz | not built | not built | pending (model) |
+| pn_low | at most -100 dBc/Hz | not built | not built | pending (model) |
+| pn_high_stretch | at most -116 dBc/Hz | not built | not built | pending (model) |
+| pn_range_stretch | at least 12 dB | not built | not built | pending (model) |
+| model_amplitude | at most 15 % | not built | not built | pending (model) |
+| wake_drift | at most 2 MHz | 0.5192 (tt hp=0) | 1.19 (ff_cold hp=1) | met |
+| bias_noise | at most 3 nV/sqrt(Hz) | 2.061 (tt) | 2.411 (ff_cold) | met |
+| tail_noise | at most 0.2 nA/sqrt(Hz) | 0.1213 (tt hp=1) | 0.1368 (ff_cold hp=1) | met |
+| iref_headroom | at least 0.45 V | 1.013 (tt hp=0) | 0.7955 (ss_cold hp=1) | met |
+| triode_margin | at least 0 V | 0.181 (tt hp=1, partial) | 0.047 (ss_hot hp=1, partial) | timed out (20 to 22 of 24 points a run) |
+| mirror_drain | at least 0.15 V | 0.239 (tt hp=1, partial) | 0.188 (ff_cold hp=1, partial) | timed out (20 to 22 of 24 points a run) |
+| gate_stress | at most 1.98 V | | 1.944 (partial) | timed out (20 to 22 of 24 points a run) |
+| core_top (drawn core) | at least 2200 MHz | 2341 (tt hp=0) | 2247 (ss_hot hp=0) | met |
 
-The project's configuration adds two rows of its own for the varactor bias.
-wake_drift is the change of frequency from 130-150 ns after EN to the end of
-the startup bench, held to a tenth of the band overlap. bias_noise is the
-bias noise common to both varactors at 1 MHz, an estimate from .noise, held
-to 3 nV/sqrt(Hz) (-116 dBc/Hz at 750 MHz/V).
-
-| Row | Limit | Figure at tt | Worst over corners | Source | Status |
-|---|---|---|---|---|---|
-| wake_drift | at most 2 MHz | 0.509 (tt hp=1) | 1.564 (ss_cold hp=1) | schematic, bench startup | met |
-| bias_noise | at most 3 nV/sqrt(Hz) | 1.851 (tt) | 1.959 (ff_cold) | schematic, bench vbias_noise | met |
+The drawn core measures 263 by 424 um (111,553 um2); its picture is in the
+datasheet. Phase noise waits for the model, and stands in signoff/pending with
+the records that have not been run on the repaired circuit.
 
 ## Use
 
