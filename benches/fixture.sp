@@ -1,6 +1,6 @@
 * kaivo bench surroundings: sources, inductor, divider load
 
-.param band=4 vtune=0.9 hp=1 ten=2n kick=1m tsw1=1 tsw2=2 en0=0
+.param band=4 vtune=0.9 hp=1 ten=2n kick=1m kickw=1 tsw1=1 tsw2=2 en0=0
 .param bit0={band-2*floor(band/2)} bit1={floor(band/2)-2*floor(band/4)} bit2={floor(band/4)}
 
 * supplies, the divider on its own so idd is the ip's alone
@@ -31,8 +31,9 @@ vvt vt_s 0 {vtune}
 rvt vt_s vtune 1k
 cvt vtune 0 100p
 
-* the only kick: 1 mv in series with one inductor end, stepped at the en edge
-vkick tankp tankp_l pwl(0 0 {ten} 0 {ten+100p} {kick})
+* the only kick: 1 mv in series with one inductor end, stepped at the en edge and held
+* for kickw (the whole run unless a bench gives a pulse)
+vkick tankp tankp_l pwl(0 0 {ten} 0 {ten+100p} {kick} {ten+100p+kickw} {kick} {ten+200p+kickw} 0)
 xind tankp_l tankn vdd inductor
 
 xdut vdd 0 en hp band0 band1 band2 vtune iref tankp tankn outp outn kaivo_vco

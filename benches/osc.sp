@@ -9,7 +9,8 @@ kaivo osc: whole vco from the en edge, band 4, vtune 0.9 v
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(tankp) v(tankn) i(vdd) v(xload.tail1) v(vdd) v(iref)
-tran 4.5p 150n 0 4.5p
+* 7 ps is a period over 64 at the top of the range (see the coverage bench)
+tran 7p 120n 0 7p
 let vout = v(outp)-v(outn)
 let vtank = v(tankp)-v(tankn)
 let idd = -i(vdd)

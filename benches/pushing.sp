@@ -14,7 +14,8 @@ alter @m.xdut.xcore.xtail.xmlb.msky130_fd_pr__nfet_01v8[m] = mbase*(1+grow)
 set wr_singlescale
 set wr_vecnames
 save v(tankp) v(tankn) @m.xdut.xcore.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xcore.xm2.msky130_fd_pr__nfet_01v8[id]
-tran 4.5p 150n 0 4.5p
+* 7 ps is a period over 64 at the top of the range (see the coverage bench)
+tran 7p 150n 0 7p
 let vtank = v(tankp)-v(tankn)
 let itail = @m.xdut.xcore.xcore.xm1.msky130_fd_pr__nfet_01v8[id]+@m.xdut.xcore.xcore.xm2.msky130_fd_pr__nfet_01v8[id]
 wrdata pushing.dat vtank itail

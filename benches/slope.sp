@@ -20,7 +20,8 @@ vstair vtune 0 pwl(0 0.2 {hold} 0.2 {hold+1n} 0.3 {hold+dwell} 0.3 {hold+1*dwell
 set wr_singlescale
 set wr_vecnames
 save v(tankp) v(tankn) v(vtune) v(xdut.xcore.vcp) v(xdut.xcore.vcn)
-tran 4.5p 820n 0 4.5p
+* 7 ps is a period over 64 at the top of the range (see the coverage bench)
+tran 7p 820n 0 7p
 let vtank = v(tankp)-v(tankn)
 let vt = v(vtune)
 let vc = (v(xdut.xcore.vcp)+v(xdut.xcore.vcn))/2

@@ -9,7 +9,8 @@ kaivo startup: en edge with no initial condition, band 7 at vtune 0.2 v
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(xdut.xcore.vref)
-tran 4.5p 260n 0 4.5p
+* 7 ps is a period over 64 at the top of the range (see the coverage bench)
+tran 7p 200n 0 7p
 let vout = v(outp)-v(outn)
 let vref = v(xdut.xcore.vref)
 wrdata startup.dat vout vref

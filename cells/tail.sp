@@ -98,8 +98,8 @@ xklb dlb vbn dlb vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=22 ad=1.16 as=1.16 pd=8.5
 xkl1 dl1 vbn dl1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xkl2 dl2 vbn dl2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xkhb dhb vbn dhb vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=27 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xkh1 dh1 vbn dh1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xkh2 dh2 vbn dh2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkh1 dh1 vbn dh1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkh2 dh2 vbn dh2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * lp leg, 0.22 ma a unit (11 fingers): 7 always, 1 with band1, 2 with band2
 xmlb mlb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=77 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -109,11 +109,13 @@ xcl1 tail gl1 ml1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=11 ad=1.45 as=1.45 pd
 xml2 ml2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=22 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcl2 tail gl2 ml2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=22 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* hp leg, 0.36 ma a unit (18 fingers) in the same steps
+* hp leg, 0.36 ma a unit (18 fingers): 7 always, a half with band1 and 1 with band2.
+* the lower bands' steps are smaller than lp's, since at ff_cold their swing put 2.06 v
+* across the pair's gate and drain (doc/failures.rst)
 xmhb mhb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=126 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xchb tail ghb mhb vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=126 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmh1 mh1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xch1 tail gh1 mh1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmh2 mh2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=36 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xch2 tail gh2 mh2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=36 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmh1 mh1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xch1 tail gh1 mh1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=9 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmh2 mh2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xch2 tail gh2 mh2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends tail

@@ -268,3 +268,56 @@ ss_hot, band 7, VTUNE 0.2 V from 164 to 124 mV and stretched start-up to
 105 ns. HP at 22 fingers (33%) gave a 1.32 V tank swing and a triode margin
 of -65 mV at ss_hot, band 0. LP therefore stays at 11 fingers against 18
 (38%).
+
+Gate stress with VB settled
+---------------------------
+
+The coverage bench of the first drawn core started each point at the EN edge
+and read it 90 to 120 ns later. VB settles with a time constant of about
+90 ns after EN (1.34 V at 20 ns, 1.285 V at 100 ns and 1.249 V after 400 ns
+at ss_hot), so every point was read with VB 30 to 40 mV above its settled
+value. Started from the operating point with EN high, so that VB begins
+settled, the pair's gate-drain peak at ff_cold, HP, band 6, VTUNE 1.6 V read
+2.056 V against 1.98 V (the old bench read 1.944 V there); the tank swing was
+1.50 V.
+
+Cause: the HP legs that band1 and band2 add (1 and 2 units of 18 fingers) more
+than made up for the lower tank resistance of the lower bands at ff_cold,
+where the tank swing peaks.
+
+Fix: the HP band legs are half a unit (9 fingers) with band1 and one unit
+(18 fingers) with band2, their kick dummies 2 and 4 fingers. A first trim to
+half and one and a half units still read 1.985 V at band 4, VTUNE 1.6 V. After
+the second trim the ff_cold HP coverage run (signoff sim, extracted core)
+reads at most 1.939 V (band 4, VTUNE 1.6 V), the HP swing at ss_hot at
+least 432 mV and the triode margin at least 125 mV; kaivo_core.toml still
+passes DRC, LVS and core_top.
+
+Bank switched while the VCO runs
+--------------------------------
+
+A coverage bench that walked the bands in one transient, to save the start of
+each point, lost the oscillation at ss_hot in LP: after the switch to band 3
+and to band 6 the swing decayed to nothing within about 20 ns and did not come
+back in the 35 ns hold. From band 0 to band 1 the tank swing fell from 363 to
+172 mV and took about 100 ns to come back to 310 mV.
+
+Cause: an off bank's plates sit at VBANK (about 1.14 V). When the bank turns
+on, they reach VPLATE only through the two 220 kOhm plate resistors, with a
+time constant of about 100 ns. Until then the switch has about 0.5 V of gate
+drive at 1.62 V, so it is a lossy resistor in series with the bank capacitors.
+
+Status: open. The coverage bench starts each point from its own operating
+point instead. A band change while the VCO runs, as a band search of the
+synthesiser would make, is not yet fast; a small pull-down from each plate to
+VPLATE, gated with the switch, is the fix to try (signoff/pending,
+band_switch_recovery).
+
+Kick held in series with the inductor
+-------------------------------------
+
+The first shortened coverage bench held a 50 mV kick in series with the
+inductor for the whole run. That put 50 mV of offset on one tank node, which
+added to the stress figure. The fixture's kick now returns to zero after
+kickw (the whole run unless a bench asks for a pulse); coverage and
+modeswitch use 200 ps.

@@ -14,10 +14,11 @@ EN_EDGE = 2e-9
 FINAL_WINDOW = 30e-9
 WAKE_TIME = 150e-9
 WAKE_WINDOW = 20e-9
-SWITCH_EDGES = (200e-9, 400e-9)
-STEP_EDGE = 110e-9
+SWITCH_EDGES = (100e-9, 200e-9)
+STEP_EDGE = 80e-9
 BANDS = range(8)
 TUNE_POINTS = (0.2, 0.9, 1.6)
+COVERAGE_WINDOW = 15e-9
 STAIR_HOLD = 120e-9
 STAIR_DWELL = 50e-9
 STAIR_WINDOW = 25e-9
@@ -147,26 +148,44 @@ def triode_margin(threshold, vgate, vdrain):
     return float(np.min(np.interp(vdrain, body_bias, vth) - (vgate - vdrain)))
 
 
-def coverage_point(folder, band, tune, threshold, hp):
-    name = f"coverage_b{band}_v{tune:.1f}.dat"
-    t, columns = load(folder, name)
+def coverage_window(t, columns, name, t_from, t_to, threshold, hp):
+    """Figures of one coverage point over one window of its run."""
+    window = (t >= t_from) & (t <= t_to)
     vout = column(columns, "vout", name)
     vtank = column(columns, "vtank", name)
-    start, end = t[0], t[-1]
     sides = [("vgp", "vtp"), ("vgn", "vtn")]
-    margin = min(triode_margin(threshold, column(columns, gate, name), column(columns, drain, name))
+    margin = min(triode_margin(threshold, column(columns, gate, name)[window],
+                               column(columns, drain, name)[window])
                  for gate, drain in sides)
 
     # the hp leg's mirror carries no current in lp, so its drain sits at vss there
     drains = ["vmlp", "vmhp"] if hp else ["vmlp"]
     return {
-        "f": waveform.frequency(t, vtank, start, end),
-        "swing": waveform.swing(t, vout, np.zeros_like(vout), start, end),
-        "tank": largest_peak(t, vtank, start, end),
-        "idd": mean_over(t, column(columns, "idd", name), start, end),
+        "f": waveform.frequency(t, vtank, t_from, t_to),
+        "swing": waveform.swing(t, vout, np.zeros_like(vout), t_from, t_to),
+        "tank": largest_peak(t, vtank, t_from, t_to),
+        "idd": mean_over(t, column(columns, "idd", name), t_from, t_to),
         "margin": margin,
-        "mirror": min(float(np.min(column(columns, drain, name))) for drain in drains),
+        "mirror": min(float(np.min(column(columns, drain, name)[window])) for drain in drains),
+        "stress": float(np.max(column(columns, "stress", name)[window])),
     }
+
+
+def coverage_point(folder, band, tune, threshold, hp):
+    """One band and vtune: the last window of the run, and the window before it, whose
+    difference says how far the point had still to settle."""
+    name = f"coverage_b{band}_v{tune:.1f}.dat"
+    t, columns = load(folder, name)
+    end = t[-1]
+    if end - t[0] < 2 * COVERAGE_WINDOW - 0.1e-9:
+        raise WaveformError(f"{name}: {(end - t[0]) * 1e9:.1f} ns of samples, less than two "
+                            f"{COVERAGE_WINDOW * 1e9:.0f} ns windows")
+    last = coverage_window(t, columns, name, end - COVERAGE_WINDOW, end, threshold, hp)
+    before = coverage_window(t, columns, name, end - 2 * COVERAGE_WINDOW, end - COVERAGE_WINDOW,
+                             threshold, hp)
+    last["df"] = last["f"] - before["f"]
+    last["dswing"] = last["swing"] - before["swing"]
+    return last
 
 
 def overlap(frequencies):
@@ -209,7 +228,9 @@ def coverage(folder):
         print(f"band {band} vtune {tune:.1f}: {point['f'] / 1e6:.1f} MHz, "
               f"{point['swing'] * 1e3:.0f} mV out, {point['tank'] * 1e3:.0f} mV tank, "
               f"{point['idd'] * 1e3:.2f} mA, triode margin {point['margin'] * 1e3:.0f} mV, "
-              f"mirror drain {point['mirror'] * 1e3:.0f} mV")
+              f"mirror drain {point['mirror'] * 1e3:.0f} mV, stress {point['stress']:.3f} V; "
+              f"over the window before: {point['df'] / 1e6:+.2f} MHz, "
+              f"{point['dswing'] * 1e3:+.1f} mV")
 
     every = list(points.values())
     report("f_low_mhz", waveform.worst([p["f"] for p in every], "min") / 1e6)
@@ -220,6 +241,10 @@ def coverage(folder):
     report("idd_ma", waveform.worst([p["idd"] for p in every], "max") * 1e3)
     report("triode_margin_v", waveform.worst([p["margin"] for p in every], "min"))
     report("mirror_drain_v", waveform.worst([p["mirror"] for p in every], "min"))
+    report("vstress_max_v", waveform.worst([p["stress"] for p in every], "max"))
+    report("settle_f_mhz", waveform.worst([abs(p["df"]) for p in every], "max") / 1e6)
+    report("settle_swing_pct", waveform.worst([abs(p["dswing"] / p["swing"]) for p in every],
+                                              "max") * 100)
     monotonic(frequencies)
 
 

@@ -23,7 +23,7 @@ SIZE = {
     "lp_legs": dict(mirror=dict(w=11.0, l=1.0), cascode=dict(w=5.5, l=0.15),
                     legs=[("mlb", "glb", 28, 70), ("ml1", "gl1", 4, 10), ("ml2", "gl2", 8, 20)]),
     "hp_legs": dict(mirror=dict(w=9.0, l=1.0), cascode=dict(w=5.625, l=0.15),
-                    legs=[("mhb", "ghb", 56, 112), ("mh1", "gh1", 8, 16), ("mh2", "gh2", 16, 32)]),
+                    legs=[("mhb", "ghb", 56, 112), ("mh1", "gh1", 4, 8), ("mh2", "gh2", 8, 16)]),
     "ref_mirror": dict(w=4.0, l=1.0),
     "ref_cascode": dict(w=5.0, l=0.15),
     "startup": dict(w=0.42, l=8.0),
@@ -1117,7 +1117,7 @@ TAIL_KICK = (72.0, -87.0)
 
 # kick compensation: inverter (in, out) and dummy fingers, and the dummy rows
 TAIL_KICKS = [("en_on", "dlb", 22), ("lp1_on", "dl1", 2), ("lp2_on", "dl2", 5),
-              ("hp_on", "dhb", 27), ("hp1_on", "dh1", 4), ("hp2_on", "dh2", 8)]
+              ("hp_on", "dhb", 27), ("hp1_on", "dh1", 2), ("hp2_on", "dh2", 4)]
 TAIL_KICK_ROWS = [["dlb", "dl1"], ["dhb"], ["dl2", "dh1", "dh2"]]
 TAIL_CORRIDOR = {"iref": 113.4, "vbn": 114.6, "vcas": 115.8, "vref": 117.0, "vplate": 118.2,
                  "vdd": 119.4, "vss": 120.6, "vrefs": 112.2}

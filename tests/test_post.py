@@ -3,8 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kaivo.post import (EN_EDGE, STAIR_DWELL, STAIR_HOLD, STAIR_LEVELS, mode, modeswitch, monotonic,
-                        osc, overlap, slope, startup, triode_margin)
+from kaivo.post import (COVERAGE_WINDOW, EN_EDGE, STAIR_DWELL, STAIR_HOLD, STAIR_LEVELS, STEP_EDGE,
+                        SWITCH_EDGES, coverage_point, mode, modeswitch, monotonic, osc, overlap, slope,
+                        startup, triode_margin)
 from kaivo.waveform import WaveformError
 
 CASES = Path(__file__).parent / "cases"
@@ -42,6 +43,15 @@ def test_falling_or_flat_tuning_fails(point):
         monotonic(bands)
 
 
+def write_columns(path, t, data, columns):
+    """A wrdata file of the named columns, with the header that ngspice writes."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [" time " + " ".join(columns)]
+    lines += [f" {row[0]:.9e} " + " ".join(f"{value:.9e}" for value in row[1:])
+              for row in zip(t, *(data[name] for name in columns))]
+    path.write_text("\n".join(lines) + "\n")
+
+
 # startup figures from a synthetic run: 400 mhz that steps by df at 200 ns, vref that
 # dips by 10 mv at the en edge
 
@@ -52,11 +62,7 @@ def write_startup(folder, df, columns=("vout", "vref")):
     vout = 0.4 * np.sin(phase) * (t > 2e-9)
     vref = np.where(t < 2e-9, 1.40, 1.39 + 0.002 * (t > 100e-9))
     data = {"vout": vout, "vref": vref}
-    folder.mkdir(parents=True, exist_ok=True)
-    lines = [" time " + " ".join(columns)]
-    lines += [f" {row[0]:.9e} " + " ".join(f"{value:.9e}" for value in row[1:])
-              for row in zip(t, *(data[name] for name in columns))]
-    (folder / "startup.dat").write_text("\n".join(lines) + "\n")
+    write_columns(folder / "startup.dat", t, data, columns)
     return folder
 
 
@@ -119,9 +125,9 @@ def test_unknown_mode_fails(monkeypatch, value):
     with pytest.raises(WaveformError, match="SIGNOFF_HP"):
         mode()
 
-# modeswitch figures from a synthetic run: an envelope that halves at 200 ns and doubles
-# back at 400 ns with a 10 ns time constant, then a step run at 400 mhz in hp and 390 mhz
-# in lp from 110 ns
+# modeswitch figures from a synthetic run: an envelope that halves at the first edge and
+# doubles back at the second with a 10 ns time constant, then a step run at 400 mhz in hp
+# and 390 mhz in lp from the step edge
 
 TAU = 10e-9
 
@@ -133,13 +139,14 @@ def write_wave(path, t, vout):
 
 def write_modeswitch(folder, f_high=400e6, f_low=390e6, step=True):
     folder.mkdir(parents=True, exist_ok=True)
-    t = np.arange(0, 600e-9, 0.1e-9)
-    amplitude = np.where(t < 200e-9, 0.4, 0.2 + 0.2 * np.exp(-(t - 200e-9) / TAU))
-    amplitude = np.where(t < 400e-9, amplitude, 0.4 - 0.2 * np.exp(-(t - 400e-9) / TAU))
+    first, second = SWITCH_EDGES
+    t = np.arange(0, 2 * second - first, 0.1e-9)
+    amplitude = np.where(t < first, 0.4, 0.2 + 0.2 * np.exp(-(t - first) / TAU))
+    amplitude = np.where(t < second, amplitude, 0.4 - 0.2 * np.exp(-(t - second) / TAU))
     write_wave(folder / "modeswitch.dat", t, amplitude * np.sin(2 * np.pi * 400e6 * t))
     if step:
-        t = np.arange(0, 220e-9, 0.05e-9)
-        frequency = np.where(t < 110e-9, f_high, f_low)
+        t = np.arange(0, 2 * STEP_EDGE, 0.05e-9)
+        frequency = np.where(t < STEP_EDGE, f_high, f_low)
         phase = 2 * np.pi * np.concatenate(([0], np.cumsum(frequency[:-1] * np.diff(t))))
         write_wave(folder / "modeswitch_step.dat", t, 0.4 * np.sin(phase))
     return folder
@@ -222,11 +229,7 @@ def write_osc(folder, columns=("vout", "vtank", "idd", "vtail1", "iref_headroom"
     headroom = 0.83 - 0.13 * np.exp(-((t - 50e-9) / 1e-9) ** 2) - 0.05 * np.exp(-((t - 140e-9) / 1e-9) ** 2)
     data = {"vout": 0.6 * carrier, "vtank": 1.0 * carrier, "idd": np.where(t > 2e-9, 6e-3, 50e-6),
             "vtail1": np.full_like(t, 0.25), "iref_headroom": headroom}
-    folder.mkdir(parents=True, exist_ok=True)
-    lines = [" time " + " ".join(columns)]
-    lines += [f" {row[0]:.9e} " + " ".join(f"{value:.9e}" for value in row[1:])
-              for row in zip(t, *(data[name] for name in columns))]
-    (folder / "osc.dat").write_text("\n".join(lines) + "\n")
+    write_columns(folder / "osc.dat", t, data, columns)
     return folder
 
 
@@ -242,3 +245,59 @@ def test_osc_without_headroom_fails(tmp_path):
     folder = write_osc(tmp_path / "osc", columns=("vout", "vtank", "idd", "vtail1"))
     with pytest.raises(WaveformError, match="no column iref_headroom"):
         osc(folder)
+
+
+# one coverage point from a synthetic run: 2 ghz, a swing of 0.3 v over the window before
+# and 0.32 v over the last, 20 khz faster there, and a stress spike in the window before
+
+COVERAGE_COLUMNS = ("vout", "vtank", "idd", "vtp", "vtn", "vgp", "vgn", "vmlp", "vmhp", "stress")
+
+
+def write_coverage_point(folder, span=2 * COVERAGE_WINDOW, columns=COVERAGE_COLUMNS):
+    t = 10e-9 + np.arange(0, span + 1e-15, 2e-12)
+    split = t[-1] - COVERAGE_WINDOW
+    amplitude = np.where(t < split, 0.3, 0.32)
+    frequency = np.where(t < split, 2e9, 2e9 + 20e3)
+    phase = 2 * np.pi * np.concatenate(([0], np.cumsum(frequency[:-1] * np.diff(t))))
+    wave = amplitude * np.sin(phase)
+    data = {"vout": wave, "vtank": 2 * wave, "idd": np.full_like(t, 5e-3),
+            "vtp": 1.8 + wave, "vtn": 1.8 - wave, "vgp": 1.2 - 0.5 * wave, "vgn": 1.2 + 0.5 * wave,
+            "vmlp": np.full_like(t, 0.3), "vmhp": np.where(t < split, 0.18, 0.2),
+            "stress": np.where(np.abs(t - (split - 1e-9)) < 1e-11, 2.5, 1.5)}
+    write_columns(folder / "coverage_b3_v0.9.dat", t, data, columns)
+    return folder
+
+
+def test_coverage_point_reads_the_last_window_and_the_step_before(tmp_path):
+    point = coverage_point(write_coverage_point(tmp_path / "cov"), 3, 0.9, THRESHOLD, hp=True)
+    assert point["swing"] == pytest.approx(0.32, abs=2e-3)
+    assert point["dswing"] == pytest.approx(0.02, abs=2e-3)
+    assert point["tank"] == pytest.approx(0.64, abs=4e-3)
+    assert point["f"] == pytest.approx(2e9 + 20e3, abs=5e3)
+    assert point["df"] == pytest.approx(20e3, abs=5e3)
+
+    # the spike lies in the window before, so neither it nor that window's drain counts
+    assert point["stress"] == pytest.approx(1.5)
+    assert point["mirror"] == pytest.approx(0.2)
+
+
+def test_coverage_point_in_lp_ignores_the_hp_leg(tmp_path):
+    point = coverage_point(write_coverage_point(tmp_path / "cov"), 3, 0.9, THRESHOLD, hp=False)
+    assert point["mirror"] == pytest.approx(0.3)
+
+
+def test_coverage_point_too_short_fails(tmp_path):
+    folder = write_coverage_point(tmp_path / "cov", span=1.5 * COVERAGE_WINDOW)
+    with pytest.raises(WaveformError, match="less than two"):
+        coverage_point(folder, 3, 0.9, THRESHOLD, hp=True)
+
+
+def test_coverage_point_without_stress_fails(tmp_path):
+    folder = write_coverage_point(tmp_path / "cov", columns=COVERAGE_COLUMNS[:-1])
+    with pytest.raises(WaveformError, match="no column stress"):
+        coverage_point(folder, 3, 0.9, THRESHOLD, hp=True)
+
+
+def test_coverage_point_missing_fails(tmp_path):
+    with pytest.raises(WaveformError, match="no such file"):
+        coverage_point(tmp_path, 3, 0.9, THRESHOLD, hp=True)
