@@ -31,14 +31,24 @@ CASES = {
 }
 
 
+BIAS_NODES = {"vb": "VB", "vcas": "VCAS", "vref": "VREF", "vmlp": "LP base mirror drain",
+              "vmhp": "HP base mirror drain"}
+
+
 def run(name, parameters, span, out):
     command = ["signoff", "sim", CONFIG, "settling", "--corner", "tt", "--samples", "0", "-j", "1",
                "--out", str(out / name)]
     for key, value in {**parameters, "tstop": span}.items():
         command += ["--at", f"{key}={value}"]
     result = subprocess.run(command, capture_output=True, text=True)
+    return read(name, out, command, result)
+
+
+def read(name, out, command=None, result=None):
     found = sorted((out / name).rglob("settling.dat"))
-    if result.returncode != 0 or len(found) != 1:
+    if result is None and len(found) != 1:
+        raise SystemExit(f"{out / name}: {len(found)} waveforms where one is read")
+    if result is not None and (result.returncode != 0 or len(found) != 1):
         raise SystemExit(f"{' '.join(command)} failed or left {len(found)} waveforms\n"
                          f"{result.stdout}{result.stderr}")
     return waveform.read_wrdata(found[0])
@@ -50,6 +60,13 @@ def track(t, vout, edge):
     swing = np.array([waveform.swing(t, vout, np.zeros_like(vout), start, start + WINDOW) for start in starts])
     frequency = np.array([waveform.frequency(t, vout, start, start + WINDOW) for start in starts])
     return starts + WINDOW / 2 - edge, swing, frequency
+
+
+def window_mean(t, v, t_from, t_to):
+    inside = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(inside) < 2:
+        raise SystemExit(f"no samples from {t_from:.3g} s to {t_to:.3g} s")
+    return float(np.mean(v[inside]))
 
 
 def last_outside(times, values, band):
@@ -78,13 +95,22 @@ def main():
     parser.add_argument("--out", default="build/settling")
     parser.add_argument("--record", default="doc/settling.rst")
     parser.add_argument("--plot", default="doc/plots/settling_tt.png")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the waveforms that an earlier run left in --out, run nothing")
     args = parser.parse_args()
 
     out = Path(args.out)
-    with ThreadPoolExecutor(len(CASES)) as pool:
-        futures = {name: pool.submit(run, name, parameters, args.span + edge, out)
-                   for name, (parameters, edge, _) in CASES.items()}
-        waves = {name: future.result() for name, future in futures.items()}
+    if args.reuse:
+        waves = {name: read(name, out) for name in CASES}
+    else:
+        with ThreadPoolExecutor(len(CASES)) as pool:
+            futures = {name: pool.submit(run, name, parameters, args.span + edge, out)
+                       for name, (parameters, edge, _) in CASES.items()}
+            waves = {name: future.result() for name, future in futures.items()}
+    for name, (t, _) in waves.items():
+        wanted = args.span + CASES[name][1]
+        if t[-1] < wanted - 1e-9:
+            raise SystemExit(f"{name}: the waveform ends at {t[-1] * 1e6:.2f} us, before {wanted * 1e6:.2f} us")
 
     figure, axes = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
     rows = []
@@ -138,6 +164,18 @@ def main():
             f"     - {figures['frequency_time'] * 1e9:.0f}",
             f"     - {figures['frequency_150ns'] / 1e6:+.3f}",
         ]
+    lines += ["", "Bias nodes 150 ns after the edge and over the last 400 ns (mean over each window).", "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - Edge", "     - Node", "     - At 150 ns (V)", "     - Settled (V)", "     - Change (mV)"]
+    for name, (t, columns) in waves.items():
+        _, edge, what = CASES[name]
+        for node, title in BIAS_NODES.items():
+            if node not in columns:
+                raise SystemExit(f"{name}: settling.dat has no column {node}")
+            early = window_mean(t, columns[node], edge + 150e-9 - WINDOW, edge + 150e-9)
+            late = window_mean(t, columns[node], t[-1] - FINAL, t[-1])
+            lines += [f"   * - {what}", f"     - {title}", f"     - {early:.4f}", f"     - {late:.4f}",
+                      f"     - {(late - early) * 1e3:+.1f}"]
     lines += ["", f".. image:: {Path(args.plot).relative_to(Path(args.record).parent)}", ""]
     Path(args.record).write_text("\n".join(lines))
     print("\n".join(lines))
