@@ -44,41 +44,42 @@ row asks. Every whole-circuit bench simulates the drawn core as extracted
 (capacitance only, fingers merged), with the VB generator and the buffer on
 their schematics and estimated wire loads; tail_noise simulates the tail's
 schematic alone. The figures are those of `.ci/run` on a clean clone of
-commit 1101753 on 2026-12-24 (3166 s wall and 385 core-minutes of CPU on 8 cores).
-Its verdict was SIGNOFF FAIL for signoff/kaivo.toml, because the coverage bench
-reached its 30-minute limit after 20 to 22 of its 24 points in every run; the
-limit has since been raised to 60 minutes, which has not been run yet. The
-coverage figures below are read from the points that finished. The drawn core's
-configuration gave SIGNOFF PASS (DRC, LVS, PEX, core_top and the layout fault).
-The seeds are fixed, so a rerun reproduces the figures.
+commit bb1b80c on 2026-12-24 with an empty HOME (1396 s wall and 141 core-minutes
+of CPU on 8 cores, exit 0). Its verdict was SIGNOFF OPEN for signoff/kaivo.toml
+(only the model's rows, which stand in signoff/pending, were open) and SIGNOFF
+PASS for signoff/kaivo_core.toml. Each coverage point starts from the operating
+point with EN high and is read over the last 15 ns of 40 ns (doc/failures.rst,
+Gate stress with VB settled). The seeds are fixed, so a rerun reproduces the
+figures. Every figure below comes from the extracted core, except tail_noise
+(the tail's schematic).
 
 | Row | Limit | Figure at tt | Worst over corners | Status |
 |---|---|---|---|---|
-| function_tt | at least 1700 and at most 2200 MHz | 1834 (tt hp=1) | 1834 (tt hp=1) | met |
-| function | at least 1700 and at most 2200 MHz | 1853 (tt hp=0) | 1712 (ss_hot hp=1) | met |
-| coverage_bottom | at most 1700 MHz | 1512 (tt hp=0, partial) | 1704 (ff_cold hp=1, band 7 not reached) | timed out (20 to 22 of 24 points a run); 1655 MHz at ff_cold HP band 7 VTUNE 0.2 V in a separate osc run |
-| coverage_top | at least 2200 MHz | 2341 (tt hp=0) | 2247 (ss_hot hp=0) | timed out (20 to 22 of 24 points a run); band 0 was reached |
-| band_overlap | at least 20 MHz | 116 (tt hp=0, partial) | 88.4 (ff_cold hp=1, partial) | timed out (20 to 22 of 24 points a run) |
-| startup | at most 150 ns | 25.83 (tt hp=0) | 47.5 (ss_hot hp=0) | met |
-| mode_switch | at most 150 ns | 7.974 (tt) | 14.85 (ss_cold) | met |
-| swing_high | at least 200 mV | 463 (tt hp=1, partial) | 430 (ss_hot hp=1, partial) | timed out (20 to 22 of 24 points a run) |
-| swing_low | at least 150 mV | 251 (tt hp=0, partial) | 212 (ss_hot hp=0, partial) | timed out (20 to 22 of 24 points a run); 234 mV at ss_hot band 7 VTUNE 0.2 V in the startup bench |
-| swing_low_mismatch | at least 150 mV | 320.6 (tt hp=0 sample 1) | 283.2 (tt hp=0 sample 5) | met |
-| current_high | at most 10 mA | 7.03 (tt hp=1, partial) | | timed out (20 to 22 of 24 points a run) |
-| current_low | at most 3.5 mA | 3.25 (tt hp=0, partial) | | timed out (20 to 22 of 24 points a run) |
+| function_tt | at least 1700 and at most 2200 MHz | 1838 (tt hp=1) | 1838 (tt hp=1) | met |
+| function | at least 1700 and at most 2200 MHz | 1853 (tt hp=0) | 1714 (ss_hot hp=1) | met |
+| coverage_bottom | at most 1700 MHz | 1512 (tt hp=0) | 1654 (ff_cold hp=1) | met |
+| coverage_top | at least 2200 MHz | 2340 (tt hp=0) | 2247 (ss_hot hp=0) | met |
+| band_overlap | at least 20 MHz | 99.9 (tt hp=1) | 79.4 (ff_cold hp=1) | met |
+| startup | at most 150 ns | 25.9 (tt hp=0) | 47.6 (ss_hot hp=0) | met |
+| mode_switch | at most 150 ns | 7.64 (tt) | 16.6 (ss_cold) | met |
+| swing_high | at least 200 mV | 465 (tt hp=1) | 431 (ss_hot hp=1) | met |
+| swing_low | at least 150 mV | 250 (tt hp=0) | 211 (ss_hot hp=0) | met |
+| swing_low_mismatch | at least 150 mV | 301 (tt hp=0 sample 1) | 278 (tt hp=0 sample 5) | met |
+| current_high | at most 10 mA | 6.58 (tt hp=1) | | met |
+| current_low | at most 3.5 mA | 3.25 (tt hp=0) | | met |
 | pn_high | at most -110 dBc/Hz | not built | not built | pending (model) |
 | pn_low | at most -100 dBc/Hz | not built | not built | pending (model) |
 | pn_high_stretch | at most -116 dBc/Hz | not built | not built | pending (model) |
 | pn_range_stretch | at least 12 dB | not built | not built | pending (model) |
 | model_amplitude | at most 15 % | not built | not built | pending (model) |
-| wake_drift | at most 2 MHz | 0.5192 (tt hp=0) | 1.19 (ff_cold hp=1) | met |
+| wake_drift | at most 2 MHz | 0.118 (tt hp=0) | 0.846 (ff_cold hp=1) | met (but see settling_frequency in signoff/pending) |
 | bias_noise | at most 3 nV/sqrt(Hz) | 2.061 (tt) | 2.411 (ff_cold) | met |
-| tail_noise | at most 0.2 nA/sqrt(Hz) | 0.1213 (tt hp=1) | 0.1368 (ff_cold hp=1) | met |
-| iref_headroom | at least 0.45 V | 1.013 (tt hp=0) | 0.7955 (ss_cold hp=1) | met |
-| triode_margin | at least 0 V | 0.181 (tt hp=1, partial) | 0.047 (ss_hot hp=1, partial) | timed out (20 to 22 of 24 points a run) |
-| mirror_drain | at least 0.15 V | 0.239 (tt hp=1, partial) | 0.188 (ff_cold hp=1, partial) | timed out (20 to 22 of 24 points a run) |
-| gate_stress | at most 1.98 V | | 1.944 (partial) | timed out (20 to 22 of 24 points a run) |
-| core_top (drawn core) | at least 2200 MHz | 2341 (tt hp=0) | 2247 (ss_hot hp=0) | met |
+| tail_noise | at most 0.2 nA/sqrt(Hz) | 0.113 (tt hp=1) | 0.127 (ff_cold hp=1) | met (schematic) |
+| iref_headroom | at least 0.45 V | 1.013 (tt hp=1) | 0.796 (ss_cold hp=1) | met |
+| triode_margin | at least 0 V | 0.356 (tt hp=1) | 0.125 (ss_hot hp=1) | met |
+| mirror_drain | at least 0.15 V | 0.255 (tt hp=1) | 0.198 (ff_cold hp=1) | met |
+| gate_stress | at most 1.98 V | 1.664 (tt hp=1) | 1.939 (ff_cold hp=1) | met |
+| core_top (drawn core) | at least 2200 MHz | | see build/signoff/kaivo_core | met (SIGNOFF PASS) |
 
 The drawn core measures 263 by 424 um (111,553 um2); its picture is in the
 datasheet. Phase noise waits for the model, and stands in signoff/pending with
