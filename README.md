@@ -79,7 +79,7 @@ figures. Every figure below comes from the extracted core, except tail_noise
 | triode_margin | at least 0 V | 0.356 (tt hp=1) | 0.125 (ss_hot hp=1) | met |
 | mirror_drain | at least 0.15 V | 0.255 (tt hp=1) | 0.198 (ff_cold hp=1) | met |
 | gate_stress | at most 1.98 V | 1.664 (tt hp=1) | 1.939 (ff_cold hp=1) | met |
-| core_top (drawn core) | at least 2200 MHz | | see build/signoff/kaivo_core | met (SIGNOFF PASS) |
+| core_top (drawn core) | at least 2200 MHz | 2341 (tt hp=0) | 2248 (ss_hot hp=0) | met |
 
 The drawn core measures 263 by 424 um (111,553 um2); its picture is in the
 datasheet. Phase noise waits for the model, and stands in signoff/pending with
