@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from kaivo import waveform  # noqa: E402
-from kaivo.post import EN_EDGE  # noqa: E402
+from kaivo.post import EN_EDGE, mean_over  # noqa: E402
 
 CONFIG = "tools/settling.toml"
 WINDOW = 40e-9
@@ -41,16 +41,15 @@ def run(name, parameters, span, out):
     for key, value in {**parameters, "tstop": span}.items():
         command += ["--at", f"{key}={value}"]
     result = subprocess.run(command, capture_output=True, text=True)
-    return read(name, out, command, result)
+    if result.returncode != 0:
+        raise SystemExit(f"{' '.join(command)} failed\n{result.stdout}{result.stderr}")
+    return read(name, out)
 
 
-def read(name, out, command=None, result=None):
+def read(name, out):
     found = sorted((out / name).rglob("settling.dat"))
-    if result is None and len(found) != 1:
+    if len(found) != 1:
         raise SystemExit(f"{out / name}: {len(found)} waveforms where one is read")
-    if result is not None and (result.returncode != 0 or len(found) != 1):
-        raise SystemExit(f"{' '.join(command)} failed or left {len(found)} waveforms\n"
-                         f"{result.stdout}{result.stderr}")
     return waveform.read_wrdata(found[0])
 
 
@@ -60,13 +59,6 @@ def track(t, vout, edge):
     swing = np.array([waveform.swing(t, vout, np.zeros_like(vout), start, start + WINDOW) for start in starts])
     frequency = np.array([waveform.frequency(t, vout, start, start + WINDOW) for start in starts])
     return starts + WINDOW / 2 - edge, swing, frequency
-
-
-def window_mean(t, v, t_from, t_to):
-    inside = (t >= t_from) & (t <= t_to)
-    if np.count_nonzero(inside) < 2:
-        raise SystemExit(f"no samples from {t_from:.3g} s to {t_to:.3g} s")
-    return float(np.mean(v[inside]))
 
 
 def last_outside(times, values, band):
@@ -164,7 +156,7 @@ def main():
             f"     - {figures['frequency_time'] * 1e9:.0f}",
             f"     - {figures['frequency_150ns'] / 1e6:+.3f}",
         ]
-    lines += ["", "Bias nodes 150 ns after the edge and over the last 400 ns (mean over each window).", "",
+    lines += ["", "Bias nodes 150 ns after the edge and over the last 400 ns (time average over each window).", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - Edge", "     - Node", "     - At 150 ns (V)", "     - Settled (V)", "     - Change (mV)"]
     for name, (t, columns) in waves.items():
@@ -172,8 +164,8 @@ def main():
         for node, title in BIAS_NODES.items():
             if node not in columns:
                 raise SystemExit(f"{name}: settling.dat has no column {node}")
-            early = window_mean(t, columns[node], edge + 150e-9 - WINDOW, edge + 150e-9)
-            late = window_mean(t, columns[node], t[-1] - FINAL, t[-1])
+            early = mean_over(t, columns[node], edge + 150e-9 - WINDOW, edge + 150e-9)
+            late = mean_over(t, columns[node], t[-1] - FINAL, t[-1])
             lines += [f"   * - {what}", f"     - {title}", f"     - {early:.4f}", f"     - {late:.4f}",
                       f"     - {(late - early) * 1e3:+.1f}"]
     lines += ["", f".. image:: {Path(args.plot).relative_to(Path(args.record).parent)}", ""]
