@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= osc
 CORNER ?= tt
 
-.PHONY: all vco sim test check tables layout signoff startup-check crossings settling pushing slope plots clean
+.PHONY: all vco sim test check tables layout signoff startup-check crossings settling pushing slope bandswitch charge-check plots clean
 
 all: tables check
 
@@ -54,6 +54,14 @@ settling:
 
 pushing:
 	$(PYTHON) tools/pushing.py --record doc/pushing.rst
+
+# 24 runs, about 40 minutes on 3 cores
+bandswitch:
+	$(PYTHON) tools/bandswitch.py --record doc/bandswitch.rst
+
+# a minute or two on 4 cores
+charge-check:
+	$(PYTHON) tools/charge_check.py --record doc/charge_check.rst
 
 # outside ci, about an hour on 3 cores
 slope:

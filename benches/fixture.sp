@@ -1,7 +1,9 @@
 * kaivo bench surroundings: sources, inductor, divider load
 
-.param band=4 vtune=0.9 hp=1 ten=2n kick=1m kickw=1 tsw1=1 tsw2=2 en0=0
+.param band=4 vtune=0.9 hp=1 ten=2n kick=1m kickw=1 tsw1=1 tsw2=2 en0=0 flip=0 tband=1
 .param bit0={band-2*floor(band/2)} bit1={floor(band/2)-2*floor(band/4)} bit2={floor(band/4)}
+* the band bits set in flip toggle at tband
+.param flip0={flip-2*floor(flip/2)} flip1={floor(flip/2)-2*floor(flip/4)} flip2={floor(flip/4)}
 
 * supplies, the divider on its own so idd is the ip's alone
 vdd vdd 0 {vdd}
@@ -13,11 +15,11 @@ ven en_s 0 pwl(0 {en0*vdd} {ten} {en0*vdd} {ten+100p} {vdd})
 ren en_s en 1k
 vhp hp_s 0 pwl(0 {hp*vdd} {tsw1} {hp*vdd} {tsw1+100p} {(1-hp)*vdd} {tsw2} {(1-hp)*vdd} {tsw2+100p} {hp*vdd})
 rhp hp_s hp 1k
-vb0 b0_s 0 {bit0*vdd}
+vb0 b0_s 0 pwl(0 {bit0*vdd} {tband} {bit0*vdd} {tband+100p} {abs(bit0-flip0)*vdd})
 rb0 b0_s band0 1k
-vb1 b1_s 0 {bit1*vdd}
+vb1 b1_s 0 pwl(0 {bit1*vdd} {tband} {bit1*vdd} {tband+100p} {abs(bit1-flip1)*vdd})
 rb1 b1_s band1 1k
-vb2 b2_s 0 {bit2*vdd}
+vb2 b2_s 0 pwl(0 {bit2*vdd} {tband} {bit2*vdd} {tband+100p} {abs(bit2-flip2)*vdd})
 rb2 b2_s band2 1k
 
 * reference current from a pmos source on its own supply, as the transceiver's

@@ -9,17 +9,20 @@ kaivo settling: long record after an en or hp edge, band 7 at vtune 0.2 v
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xdut.vb) v(xdut.xcore.vcas) v(xdut.xcore.vref) v(xdut.xcore.xtail_mlb) v(xdut.xcore.xtail_mhb)
-* 14 ps, a period over 32 at band 7: the step's own frequency error (about 2 MHz low, from
-* the h^2 scaling of the error read at 4.5, 5.5 and 7 ps at the top of the range) is the
-* same in every window, so it cancels in the frequency against its settled value
-tran 14p $&tstop 0 14p
+save v(outp) v(outn) v(xdut.vb) v(xdut.xcore.vcas) v(xdut.xcore.vref) v(xdut.xcore.xtail_mlb) v(xdut.xcore.xtail_mhb) v(xdut.xcore.xtail_vrefs) v(xdut.vbn)
+* 7 ps and reltol 1e-4. at the default reltol the varactor branch loses charge every
+* cycle, and vref, which has no dc path but its 400 kohm, climbs by a few mv a
+* microsecond (make charge-check). over a 43 us record that reads as a frequency drift
+.option reltol=1e-4
+tran 7p $&tstop 0 7p
 let vout = v(outp)-v(outn)
 let vb = v(xdut.vb)
 let vcas = v(xdut.xcore.vcas)
 let vref = v(xdut.xcore.vref)
 let vmlp = v(xdut.xcore.xtail_mlb)
 let vmhp = v(xdut.xcore.xtail_mhb)
-wrdata settling.dat vout vb vcas vref vmlp vmhp
+let vrefs = v(xdut.xcore.xtail_vrefs)
+let vbn = v(xdut.vbn)
+wrdata settling.dat vout vb vcas vref vmlp vmhp vrefs vbn
 .endc
 .end

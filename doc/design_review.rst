@@ -221,11 +221,13 @@ held by a row of the project's configuration or recorded by a make target.
        constants of the slowest bias line.
      - ``make settling`` runs the start-up and both mode changes for 43 us
        (five times the gate line's 8.6 us) at tt and records swing and
-       frequency against their settled values. Run on the drawn core: the
-       swing is within 10% after 60 ns in every case, but after EN or HP
-       rises in HP the frequency is within 1 MHz only after 9.5 us, since
-       VREF is still 53 mV low at 150 ns. That part is open.
-     - ``make settling`` (doc/settling.rst); pending settling_frequency.
+       frequency against their settled values. Its first run, at the
+       default solver tolerance, read a 6 MHz frequency drift after HP
+       rose that was charge lost by the transient on VREF, not the
+       circuit's. The bench now runs at 7 ps and RELTOL 1e-4, and the
+       record is to be rerun.
+     - ``make settling``, ``make charge-check`` (doc/charge_check.rst);
+       pending settling_frequency.
    * - P1
      - high
      - Staggered varactor references cannot sit above VDD - abs(Vtp), so

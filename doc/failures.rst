@@ -308,10 +308,65 @@ time constant of about 100 ns. Until then the switch has about 0.5 V of gate
 drive at 1.62 V, so it is a lossy resistor in series with the bank capacitors.
 
 Status: open. The coverage bench starts each point from its own operating
-point instead. A band change while the VCO runs, as a band search of the
-synthesiser would make, is not yet fast; a small pull-down from each plate to
-VPLATE, gated with the switch, is the fix to try (signoff/pending,
-band_switch_recovery).
+point instead. ``make bandswitch`` (doc/bandswitch.rst) records band changes
+while the VCO runs on the drawn core. Six changes to the band bank were tried
+on the schematic at ss_hot in LP, band 3 to 4 (bit 2 on, bits 0 and 1 off) at
+VTUNE 0.2 V, where the swing stops from about 70 to 250 ns after the edge
+as drawn (20 ns windows):
+
+- plate resistors of 22 kOhm in place of 220 kOhm: the stop shortens to about
+  90 ns (40 to 130 ns after the edge), but the plate charge now reaches VPLATE in a few tens
+  of ns and lifts it from 0.16 to 0.48 V, which holds the new bank's switch
+  half on;
+- the same with the plate-bias nfets widened from 0.84 to 4 um: VPLATE reaches
+  0.59 V and the stop lasts about 50 ns;
+- the same with a 4 um pfet from each plate to VSS, gated by the inverted band
+  bit, to take the plate charge to ground: the stop lasts about 40 ns, and
+  band 4 to 3 no longer stops (least swing 208 mV);
+- the same with 5 pF more on VPLATE: the swing dips to 100 mV for about 20 ns
+  and no longer stops, but VPLATE still reaches 0.44 V;
+- the pfets alone, with the 220 kOhm resistors: no better than as drawn,
+  because with its body on VDD the pfet stops near 0.8 V;
+- the pfets alone with each body on its own plate: the stop lasts about
+  50 ns, since the pfet still stops near 0.7 V and leaves the switch with
+  0.9 V of gate drive, and band 4 to 3 no longer stops (least swing 205 mV).
+
+A bank that turns off alone (band 4 to 0) does not disturb the swing, so the
+fault is in the turn-on.
+
+The plate charge (about 2.5 pF a side and 1 V for bit 2) has to leave fast,
+and VPLATE (20 uA into 8 kOhm) cannot take it without rising. A pull-down to
+VSS that stops close to VPLATE (a low-threshold pfet with its body on the
+plate), with the rest taken by a plate level stiff enough for the remainder,
+is the next step (signoff/pending, band_switch_recovery).
+
+VREF climbing in long records
+-----------------------------
+
+The first settling record (43 us a case at tt, band 7, VTUNE 0.2 V, extracted
+core, 14 ps time step, default tolerances) read the frequency 6.35 MHz above
+its settled value 150 ns after EN rose in HP, and within 1 MHz only after
+9.5 us. VREF was 53 mV under its final value at 150 ns and settled 45 mV
+higher in HP than in LP, which the circuit cannot do, since VREF has no DC
+path other than its 400 kOhm filter resistor.
+
+Cause: the transient, not the circuit. At the default RELTOL of 1e-3 the
+Newton iterations leave a small error in the varactor's large charging
+current every cycle, and on VREF it adds up. benches/varactor_charge.sp
+drives one varactor branch with a 0.55 V sine at 1.5 GHz and holds VREFS: at
+RELTOL 1e-3 VREF climbs by 5.5 mV/us at 14 ps, while at 7 ps and RELTOL 1e-4,
+3e-5 or 1e-5 it dips 5.8 mV under VREFS at 1 us and recovers toward it by
+1.8 mV/us (``make charge-check``, doc/charge_check.rst). A single W 800 um
+varactor at the default tolerance and 2 ps drove VREF past 2.3 V in 3 us.
+
+Fix: the settling bench runs at 7 ps and RELTOL 1e-4. The first record was
+removed, because its frequency figures are the error; its rerun is open
+(signoff/pending, settling_frequency). A 4 us run of the wake case at the new
+settings shows VREF 10 mV low at 150 ns and back at VREFS by 3.9 us, and the
+frequency within 1 MHz of its end value after about 270 ns. In the branch deck
+at 7 ps the default tolerance adds about 0.8 mV/us to the drift, so the
+sign-off benches, which run at 7 ps and end by 300 ns, see well under 1 mV
+of it.
 
 Kick held in series with the inductor
 -------------------------------------

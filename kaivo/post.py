@@ -16,6 +16,7 @@ WAKE_TIME = 150e-9
 WAKE_WINDOW = 20e-9
 SWITCH_EDGES = (100e-9, 200e-9)
 STEP_EDGE = 80e-9
+BAND_EDGE = 40e-9
 BANDS = range(8)
 TUNE_POINTS = (0.2, 0.9, 1.6)
 COVERAGE_WINDOW = 15e-9
@@ -46,6 +47,11 @@ def mean_over(t, v, t_from, t_to):
     return float(np.trapezoid(v[window], t[window]) / (t[window][-1] - t[window][0]))
 
 
+def final_frequency(t, v):
+    """Frequency over the last window of the run."""
+    return waveform.frequency(t, v, t[-1] - FINAL_WINDOW, t[-1])
+
+
 def frequency_at_wake(t, v):
     """Frequency over the window that ends at the end of the start-up time."""
     return waveform.frequency(t, v, EN_EDGE + WAKE_TIME - WAKE_WINDOW, EN_EDGE + WAKE_TIME)
@@ -55,7 +61,7 @@ def osc(folder):
     t, columns = load(folder, "osc.dat")
     vout = column(columns, "vout", "osc.dat")
     end = t[-1]
-    report("f_mhz", waveform.frequency(t, vout, end - FINAL_WINDOW, end) / 1e6)
+    report("f_mhz", final_frequency(t, vout) / 1e6)
     report("swing_mv", waveform.swing(t, vout, np.zeros_like(vout), end - FINAL_WINDOW, end) * 1e3)
     report("idd_ma", mean_over(t, column(columns, "idd", "osc.dat"), end - FINAL_WINDOW, end) * 1e3)
 
@@ -74,14 +80,14 @@ def core_top(folder):
     end = t[-1]
     vtank = column(columns, "vtank", "core_top.dat")
     vout = column(columns, "vout", "core_top.dat")
-    report("f_mhz", waveform.frequency(t, vtank, end - FINAL_WINDOW, end) / 1e6)
+    report("f_mhz", final_frequency(t, vtank) / 1e6)
     report("swing_mv", waveform.swing(t, vout, np.zeros_like(vout), end - FINAL_WINDOW, end) * 1e3)
 
 
 def pushing(folder):
     t, columns = load(folder, "pushing.dat")
     end = t[-1]
-    report("f_mhz", waveform.frequency(t, column(columns, "vtank", "pushing.dat"), end - FINAL_WINDOW, end) / 1e6)
+    report("f_mhz", final_frequency(t, column(columns, "vtank", "pushing.dat")) / 1e6)
     report("itail_ma", mean_over(t, column(columns, "itail", "pushing.dat"), end - FINAL_WINDOW, end) * 1e3)
 
 
@@ -94,7 +100,7 @@ def startup(folder):
 
     # frequency at the end of the start-up time against the bench's end
     wake = frequency_at_wake(t, vout)
-    late = waveform.frequency(t, vout, end - FINAL_WINDOW, end)
+    late = final_frequency(t, vout)
     report("f_drift_mhz", abs(late - wake) / 1e6)
 
     vref = column(columns, "vref", "startup.dat")
@@ -121,10 +127,25 @@ def modeswitch(folder):
         raise WaveformError(f"modeswitch_step.dat ends at {t[-1]:.4g} s, too soon after the "
                             f"hp edge at {STEP_EDGE:.4g} s")
     high = waveform.frequency(t, vout, STEP_EDGE - FINAL_WINDOW, STEP_EDGE)
-    low = waveform.frequency(t, vout, t[-1] - FINAL_WINDOW, t[-1])
+    low = final_frequency(t, vout)
     report("f_step_hp_mhz", high / 1e6)
     report("f_step_lp_mhz", low / 1e6)
     report("f_step_mhz", abs(high - low) / 1e6)
+
+
+def bandswitch(folder):
+    t, columns = load(folder, "bandswitch.dat")
+    vout = column(columns, "vout", "bandswitch.dat")
+    times, amplitudes = waveform.envelope(t, vout, t_from=BAND_EDGE)
+    final = float(np.mean(amplitudes[times >= t[-1] - FINAL_WINDOW]))
+
+    # a stop is where the envelope is under a tenth of its final value
+    stopped = times[amplitudes < 0.1 * final]
+    report("swing_before_mv", waveform.swing(t, vout, np.zeros_like(vout), BAND_EDGE - FINAL_WINDOW, BAND_EDGE) * 1e3)
+    report("swing_min_mv", waveform.worst(amplitudes, "min") * 1e3)
+    report("stop_ns", (stopped[-1] - stopped[0]) * 1e9 if stopped.size else 0.0)
+    report("t_band_ns", waveform.settling_time(t, vout, BAND_EDGE) * 1e9)
+    report("vplate_max_v", waveform.worst(column(columns, "vplate", "bandswitch.dat")[t >= BAND_EDGE], "max"))
 
 
 def largest_peak(t, v, t_from, t_to):
@@ -288,7 +309,7 @@ def slope(folder):
 
 
 BENCHES = {"osc": osc, "startup": startup, "modeswitch": modeswitch, "coverage": coverage,
-           "core_top": core_top, "pushing": pushing, "slope": slope}
+           "core_top": core_top, "pushing": pushing, "slope": slope, "bandswitch": bandswitch}
 
 
 def main(argv=None):

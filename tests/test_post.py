@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kaivo.post import (COVERAGE_WINDOW, EN_EDGE, STAIR_DWELL, STAIR_HOLD, STAIR_LEVELS, STEP_EDGE,
-                        SWITCH_EDGES, coverage_point, mode, modeswitch, monotonic, osc, overlap, slope,
+from kaivo.post import (BAND_EDGE, COVERAGE_WINDOW, EN_EDGE, STAIR_DWELL, STAIR_HOLD, STAIR_LEVELS, STEP_EDGE,
+                        SWITCH_EDGES, bandswitch, coverage_point, mode, modeswitch, monotonic, osc, overlap, slope,
                         startup, triode_margin)
 from kaivo.waveform import WaveformError
 
@@ -301,3 +301,38 @@ def test_coverage_point_without_stress_fails(tmp_path):
 def test_coverage_point_missing_fails(tmp_path):
     with pytest.raises(WaveformError, match="no such file"):
         coverage_point(tmp_path, 3, 0.9, THRESHOLD, hp=True)
+
+
+# band change: 500 mhz at 0.4 v that falls to 0.1 mv for 30 ns after the edge, then regrows
+# to 0.3 v with a 10 ns time constant, and a vplate that jumps to 0.5 v
+
+def write_bandswitch(folder, stop=30e-9, columns=("vout", "vplate")):
+    t = np.arange(0, 300e-9, 0.05e-9)
+    restart = BAND_EDGE + stop
+    amplitude = np.where(t < BAND_EDGE, 0.4, 1e-4 + 0.3 * (1 - np.exp(-(t - restart) / 10e-9)))
+    amplitude = np.where((t >= BAND_EDGE) & (t < restart), 1e-4, amplitude)
+    vout = amplitude * np.sin(2 * np.pi * 500e6 * t)
+    vplate = np.where(t < BAND_EDGE, 0.15, 0.15 + 0.35 * np.exp(-(t - BAND_EDGE) / 50e-9))
+    write_columns(folder / "bandswitch.dat", t, {"vout": vout, "vplate": vplate}, columns)
+    return folder
+
+
+def test_bandswitch_stop_and_recovery(capsys):
+    bandswitch(write_bandswitch(CASES / "bandswitch" / "stop"))
+    printed = figures(capsys.readouterr().out)
+    assert printed["swing_before_mv"] == pytest.approx(400, rel=0.02)
+    assert printed["stop_ns"] == pytest.approx(31, abs=2)
+    assert printed["t_band_ns"] == pytest.approx(30 + 10 * np.log(10), abs=2)
+    assert printed["swing_min_mv"] < 50
+    assert printed["vplate_max_v"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_bandswitch_without_a_stop(capsys):
+    bandswitch(write_bandswitch(CASES / "bandswitch" / "running", stop=0))
+    printed = figures(capsys.readouterr().out)
+    assert printed["stop_ns"] == pytest.approx(0, abs=1)
+
+
+def test_bandswitch_without_vplate_fails():
+    with pytest.raises(WaveformError, match="no column vplate"):
+        bandswitch(write_bandswitch(CASES / "bandswitch" / "no_vplate", columns=("vout",)))

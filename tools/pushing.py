@@ -1,14 +1,15 @@
 """Frequency pushing by the tail current at band 4, VTUNE 0.9 V, in both modes, recorded for the datasheet."""
 
 import argparse
-import re
 import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from kaivo import records  # noqa: E402
+
 CONFIG = "tools/pushing.toml"
 STEP = 0.1
-FIGURES = re.compile(r"^pushing (\S+) grow=([-+0-9.e]+) hp=(\d)(?:\.0)?: (.*)$")
 MODES = {1: "HP", 0: "LP"}
 
 
@@ -17,13 +18,10 @@ def run(corner, out):
                "-j", "2", "--at", "hp=0,1", "--at", f"grow=0,{STEP:g}", "--out", str(out)]
     result = subprocess.run(command, capture_output=True, text=True)
     points = {}
-    for line in result.stdout.splitlines():
-        match = FIGURES.match(line)
-        if match:
-            values = dict(item.split("=", 1) for item in match.group(4).split(", ") if "=" in item)
-            if {"f_mhz", "itail_ma"} <= values.keys():
-                key = (int(match.group(3)), float(match.group(2)) > 0)
-                points[key] = {name: float(values[name]) for name in ("f_mhz", "itail_ma")}
+    for _, labels, values in records.runs(result.stdout, "pushing"):
+        figures = records.numbers(values, ("f_mhz", "itail_ma"))
+        if figures is not None:
+            points[int(float(labels["hp"])), float(labels["grow"]) > 0] = figures
     if len(points) != 4:
         raise SystemExit(f"{len(points)} of 4 runs gave figures: {' '.join(command)}\n"
                          f"{result.stdout}{result.stderr}")
@@ -63,9 +61,7 @@ def main():
             slope = (high["f_mhz"] - low["f_mhz"]) / (high["itail_ma"] - low["itail_ma"])
             lines += [f"   * - {corner}", f"     - {mode}", f"     - {low['itail_ma']:.3f}",
                       f"     - {low['f_mhz']:.2f}", f"     - {slope:+.1f}"]
-    lines.append("")
-    Path(args.record).write_text("\n".join(lines))
-    print("\n".join(lines))
+    records.write(args.record, lines)
     return 0
 
 

@@ -1,0 +1,32 @@
+"""Figures that signoff sim prints for each run, read back by the record tools."""
+
+import re
+from pathlib import Path
+
+LINE = re.compile(r"^(\w+) (\S+)((?: [\w.]+=\S+)*): (.*)$")
+
+
+def runs(stdout, bench):
+    """Corner, labels and figures of every run of one bench, in the order printed."""
+    found = []
+    for line in stdout.splitlines():
+        match = LINE.match(line)
+        if match and match.group(1) == bench:
+            labels = dict(item.split("=", 1) for item in match.group(3).split())
+            values = dict(item.split("=", 1) for item in match.group(4).split(", ") if "=" in item)
+            found.append((match.group(2), labels, values))
+    return found
+
+
+def numbers(values, names):
+    """The named figures as floats, or None where one is missing or not a number."""
+    try:
+        return {name: float(values[name]) for name in names}
+    except (KeyError, ValueError):
+        return None
+
+
+def write(path, lines):
+    text = "\n".join(lines) + "\n"
+    Path(path).write_text(text)
+    print(text, end="")

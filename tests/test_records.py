@@ -1,0 +1,28 @@
+from kaivo.records import numbers, runs
+
+OUTPUT = """varactor_charge tt rtol=0.001 tstep=1.4e-11: vref_1us=1.4478, drift_mv_us=5.511
+pushing ss_cold grow=0.1 hp=1: f_mhz=2012.5, itail_ma=2.94
+pushing ss_cold grow=0 hp=0: error: no column itail
+Not a sign-off. Configured netlists; runs in build/charge/spec
+"""
+
+
+def test_runs_of_one_bench_with_their_labels():
+    found = runs(OUTPUT, "pushing")
+    assert [corner for corner, _, _ in found] == ["ss_cold", "ss_cold"]
+    assert found[0][1] == {"grow": "0.1", "hp": "1"}
+    assert numbers(found[0][2], ("f_mhz", "itail_ma")) == {"f_mhz": 2012.5, "itail_ma": 2.94}
+
+
+def test_a_run_without_figures_gives_none():
+    _, _, values = runs(OUTPUT, "pushing")[1]
+    assert numbers(values, ("f_mhz",)) is None
+
+
+def test_a_garbled_figure_gives_none():
+    assert numbers({"f_mhz": "2012.5x"}, ("f_mhz",)) is None
+
+
+def test_other_benches_and_summary_lines_are_left_out():
+    assert len(runs(OUTPUT, "varactor_charge")) == 1
+    assert runs(OUTPUT, "osc") == []

@@ -110,8 +110,10 @@ a tighter solver tolerance, `make crossings` runs every bench at corner
 crossings outside the sign-off set, `make settling` records swing and
 frequency for five time constants of the gate line after EN and HP edges,
 `make pushing` records the frequency pushing by the tail current, `make
-slope` records the tuning slope of every band, and `make plots` redraws the
-datasheet plots from the last sign-off run. `.ci/run` installs the tools,
+slope` records the tuning slope of every band, `make bandswitch` records
+band changes while the VCO runs, `make charge-check` records how the solver
+tolerance keeps the varactor branch's charge in long transients, and `make
+plots` redraws the datasheet plots from the last sign-off run. `.ci/run` installs the tools,
 builds the tables and runs `make check` from a clean clone, and prints its
 wall and CPU time.
 
@@ -122,7 +124,7 @@ wall and CPU time.
 | cells/ | one hand-written SPICE subcircuit a block, with wire-load estimates of the undrawn blocks |
 | layout/ | the gdstk script of the drawn core, its extraction set-up and the finger merge |
 | benches/ | ngspice decks, the bench fixture and the divider load |
-| kaivo/ | frequency, swing and settling extraction, and each bench's post script |
+| kaivo/ | frequency, swing and settling extraction, each bench's post script, and the reading of the figures that the record tools collect |
 | sizing/ | gm/ID and varactor sweeps, with their generated tables |
 | signoff/ | the sign-off configurations (the whole VCO, and the drawn core alone), the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures, and the records of the make targets above |
