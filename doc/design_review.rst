@@ -184,7 +184,9 @@ held by a row of the project's configuration or recorded by a make target.
        depletion too, so it comes from the pair's and the junctions'
        capacitance and stays.
      - the modeswitch bench prints f_step_mhz at band 0, VTUNE 0.2 V;
-       ``make slope`` records the slope of every band.
+       ``make slope`` records the slope of every band (doc/slope.rst,
+       peak 454 MHz/V in HP and 635 MHz/V in LP at tt, 719 MHz/V in LP at
+       ss_cold).
    * - D4
      - medium
      - The pair's triode margin was -1 mV at ss_hot, HP, band 0, VTUNE

@@ -11,7 +11,6 @@ from kaivo.post import STAIR_LEVELS, level_name  # noqa: E402
 
 CONFIG = "tools/slope.toml"
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
-CORNER = re.compile(r"^\* run at (\S+?),", re.M)
 MIDPOINTS = [round((low + high) / 2, 2) for low, high in zip(STAIR_LEVELS[:-1], STAIR_LEVELS[1:])]
 
 
@@ -20,14 +19,19 @@ def last_param(deck, name):
     return int(float(found[-1])) if found else None
 
 
-def collect(out):
-    """Figures of every run folder, keyed by corner, mode and band, and the failures."""
+def collect(out, corners):
+    """Figures of every run folder, keyed by corner, mode and band, and the failures.
+
+    The deck's header names the process, not the corner, so the corner is the run
+    folder's prefix, which signoff sim writes.
+    """
     results, failures = {}, []
     for deck_path in sorted(Path(out).rglob("run.sp")):
         folder = deck_path.parent
         deck = deck_path.read_text()
-        corner = CORNER.search(deck)
-        key = (corner.group(1) if corner else folder.name, last_param(deck, "hp"), last_param(deck, "band"))
+        corner = next((name for name in corners if folder.name == name or folder.name.startswith(name + "_")),
+                      folder.name)
+        key = (corner, last_param(deck, "hp"), last_param(deck, "band"))
         text = "".join((folder / name).read_text(errors="replace")
                        for name in ("post.log", "run.log") if (folder / name).exists())
         figures = {name: float(value) for name, value in FIGURE.findall(text)}
@@ -98,6 +102,7 @@ def main():
     parser.add_argument("--modes", default="1,0")
     parser.add_argument("-j", "--jobs", type=int, default=3)
     parser.add_argument("--no-run", action="store_true", help="record the runs already in --out")
+    parser.add_argument("--commit", help="commit of the runs already in --out (with --no-run)")
     args = parser.parse_args()
     corners = args.corners.split(",")
     bands = [int(band) for band in args.bands.split(",")]
@@ -110,13 +115,14 @@ def main():
     else:
         result = subprocess.run(command, capture_output=True, text=True)
         print(result.stdout, end="")
-    results, failures = collect(args.out)
+    results, failures = collect(args.out, corners)
     for corner in corners:
         for hp in modes:
             for band in bands:
                 if (corner, hp, band) not in results and not any(key == (corner, hp, band) for key, _, _ in failures):
                     failures.append(((corner, hp, band), Path(args.out), "no run folder"))
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
+    commit = args.commit or subprocess.run(["git", "describe", "--always", "--dirty"],
+                                           capture_output=True, text=True).stdout.strip()
 
     lines = [
         "Tuning slope",
