@@ -133,6 +133,11 @@ def _cycles(t, v, t_from, t_to, min_crossings):
 
 # measures
 
+def crossings(t, v, t_from=None, t_to=None, min_crossings=MIN_CROSSINGS):
+    _, times, _ = _crossings(t, v, t_from, t_to, min_crossings)
+    return times
+
+
 def frequency(t, v, t_from=None, t_to=None, min_crossings=MIN_CROSSINGS):
     _, times, _ = _crossings(t, v, t_from, t_to, min_crossings)
     return float((times.size - 1) / (times[-1] - times[0]))

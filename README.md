@@ -13,8 +13,9 @@ mode at about 40% of the core current.
 Every block is transistors. The core (tank, pair and tail) is drawn by
 layout/vco_core.py, checked by Magic, KLayout and netgen, and simulated as
 extracted in every bench. The VB generator and the buffer are still
-simulated on the schematic with estimated wire loads. The phase-noise model
-is not built yet.
+simulated on the schematic with estimated wire loads. The core of the
+phase-noise and amplitude model (model/, doc/model.rst) is checked on an ideal
+tank, and the model bench that feeds it from the drawn core is not built yet.
 
 ```
                   VDD (centre tap)
@@ -125,6 +126,7 @@ wall and CPU time.
 | layout/ | the gdstk script of the drawn core, its extraction set-up and the finger merge |
 | benches/ | ngspice decks, the bench fixture and the divider load |
 | kaivo/ | frequency, swing and settling extraction, each bench's post script, and the reading of the figures that the record tools collect |
+| model/ | the phase-noise and amplitude model (ISF, noise terms, describing function) |
 | sizing/ | gm/ID and varactor sweeps, with their generated tables |
 | signoff/ | the sign-off configurations (the whole VCO, and the drawn core alone), the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures, and the records of the make targets above |
