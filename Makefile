@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= osc
 CORNER ?= tt
 
-.PHONY: all vco sim test check tables layout signoff startup-check crossings settling pushing slope bandswitch charge-check plots clean
+.PHONY: all vco sim test check tables layout signoff startup-check crossings settling pushing slope bandswitch stress charge-check plots clean
 
 all: tables check
 
@@ -58,6 +58,10 @@ pushing:
 # 24 runs, about 40 minutes on 3 cores
 bandswitch:
 	$(PYTHON) tools/bandswitch.py --record doc/bandswitch.rst
+
+# 40 runs of the schematic, about 10 minutes on 4 cores
+stress:
+	$(PYTHON) tools/stress.py --record doc/stress.rst
 
 # a minute or two on 4 cores
 charge-check:

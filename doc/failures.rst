@@ -340,6 +340,28 @@ VSS that stops close to VPLATE (a low-threshold pfet with its body on the
 plate), with the rest taken by a plate level stiff enough for the remainder,
 is the next step (signoff/pending, band_switch_recovery).
 
+Ripple on the bank switch gate lines
+------------------------------------
+
+The stress record (``make stress``, doc/stress.rst, drawn core as extracted,
+ff models at 1.98 V) reads 2.12 V at -40 C and 2.09 V at 85 C across the last
+inverter of each band driver, against the 1.98 V bound. At HP, band 2, VTUNE
+0.2 V, the gate line of the on switch of bit 1 swings from 1.83 to 2.12 V.
+
+Cause: the on switch's channel sits on its plates, whose common mode swings
+0.35 V peak to peak at twice the carrier. Its gate capacitance (280 um of
+width) couples that onto the gate line, and an inverter with a 0.84 um nfet
+and 1.68 um pfet cannot hold the line at 4 GHz. The switch itself sees less,
+since its gate and plates move together (row gate_stress, 1.939 V at most),
+so the coverage bench's stress figure, which reads the switch, does not
+show it. The cascode gate lines of the off tail legs ripple by about 35 mV in
+the same way, which puts the switches on those lines at 2.01 V.
+
+Status: open (signoff/pending, datasheet_stress). A MOS capacitor on each
+switch gate line several times the switch's gate capacitance, or a wider last
+driver stage, is the fix to try, together with the plate biasing of the band
+bank, which sits in the same part of the layout.
+
 VREF climbing in long records
 -----------------------------
 

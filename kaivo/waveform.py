@@ -23,20 +23,24 @@ def _is_number(text):
     return True
 
 
+def _contents(path, binary=False):
+    try:
+        return path.read_bytes() if binary else path.read_text()
+    except FileNotFoundError:
+        raise WaveformError(f"{path}: no such file") from None
+    except UnicodeDecodeError:
+        raise WaveformError(f"{path}: not a text file") from None
+    except OSError as error:
+        raise WaveformError(f"{path}: cannot be read ({error.strerror})") from None
+
+
 def read_wrdata(path, min_samples=MIN_SAMPLES):
     path = Path(path)
 
     def fail(reason):
         return WaveformError(f"{path}: {reason}")
 
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise fail("no such file") from None
-    except UnicodeDecodeError:
-        raise fail("not a text file") from None
-    except OSError as error:
-        raise fail(f"cannot be read ({error.strerror})") from None
+    text = _contents(path)
 
     lines = [(number, line.split())
              for number, line in enumerate(text.splitlines(), 1) if line.strip()]
@@ -88,6 +92,45 @@ def read_wrdata(path, min_samples=MIN_SAMPLES):
 
 
 # cycles
+
+def read_raw(path, min_samples=MIN_SAMPLES):
+    """Vectors of an ngspice binary raw file of real data, by name, with time first."""
+    path = Path(path)
+
+    def fail(reason):
+        return WaveformError(f"{path}: {reason}")
+
+    data = _contents(path, binary=True)
+
+    start = data.find(b"Binary:\n")
+    if start < 0:
+        raise fail("no binary section")
+    header = data[:start].decode("ascii", errors="replace").splitlines()
+    fields = {line.split(":", 1)[0].strip(): line.split(":", 1)[1].strip() for line in header if ":" in line}
+    if fields.get("Flags", "").split()[:1] != ["real"]:
+        raise fail(f"flags {fields.get('Flags')!r}, where real data is read")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        first = header.index("Variables:") + 1
+        names = [header[first + index].split()[1] for index in range(count)]
+    except (KeyError, ValueError, IndexError):
+        raise fail("garbled header") from None
+    if names[0] != "time":
+        raise fail(f"first vector is {names[0]!r}, not time")
+
+    values = np.frombuffer(data, dtype="<f8", offset=start + len(b"Binary:\n"))
+    if values.size != count * points:
+        raise fail(f"{values.size} values where the header gives {count} x {points}")
+    if points < min_samples:
+        raise fail(f"{points} points, fewer than {min_samples}")
+    table = values.reshape(points, count)
+    if not np.isfinite(table).all():
+        raise fail("a value is not finite")
+    t = table[:, 0]
+    if np.any(np.diff(t) <= 0):
+        raise fail("time does not increase")
+    return t, {name: table[:, index] for index, name in enumerate(names) if index}
+
 
 def differential(vp, vn):
     return np.asarray(vp, dtype=float) - np.asarray(vn, dtype=float)

@@ -112,7 +112,8 @@ crossings outside the sign-off set, `make settling` records swing and
 frequency for five time constants of the gate line after EN and HP edges,
 `make pushing` records the frequency pushing by the tail current, `make
 slope` records the tuning slope of every band, `make bandswitch` records
-band changes while the VCO runs, `make charge-check` records how the solver
+band changes while the VCO runs, `make stress` records the peak voltages of
+every device at 1.98 V, `make charge-check` records how the solver
 tolerance keeps the varactor branch's charge in long transients, and `make
 plots` redraws the datasheet plots from the last sign-off run. `.ci/run` installs the tools,
 builds the tables and runs `make check` from a clean clone, and prints its
