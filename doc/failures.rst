@@ -357,10 +357,13 @@ so the coverage bench's stress figure, which reads the switch, does not
 show it. The cascode gate lines of the off tail legs ripple by about 35 mV in
 the same way, which puts the switches on those lines at 2.01 V.
 
-Status: open (signoff/pending, datasheet_stress). A MOS capacitor on each
-switch gate line several times the switch's gate capacitance, or a wider last
-driver stage, is the fix to try, together with the plate biasing of the band
-bank, which sits in the same part of the layout.
+Status: open (signoff/pending, datasheet_stress). On the schematic at
+ff_cold, HP, band 2, VTUNE 0.2 V, nfet MOS capacitors on the switch gate
+lines (W 20 um, L 8 um, one finger on bit 0, two on bit 1, four on bit 2,
+about 1.4 pF a finger) took the on line's peak from 2.13 to 2.00 V and the off
+lines' ripple from 0.10 to 0.03 V. They are not drawn yet. They belong with
+the plate biasing of the band bank, which sits in the same part of the
+layout.
 
 VREF climbing in long records
 -----------------------------
