@@ -45,8 +45,9 @@ row asks. Every whole-circuit bench simulates the drawn core as extracted
 (capacitance only, fingers merged), with the VB generator and the buffer on
 their schematics and estimated wire loads; tail_noise simulates the tail's
 schematic alone. The figures are those of `.ci/run` on a clean clone of
-commit bb1b80c on 2026-12-24 with an empty HOME (1396 s wall and 141 core-minutes
-of CPU on 8 cores, exit 0). Its verdict was SIGNOFF OPEN for signoff/kaivo.toml
+commit e3e6aa6 on 2026-12-24 with an empty HOME (1487 s wall and 166 core-minutes
+of CPU on 8 cores, part of it beside two other simulations), which gave the same
+figures as the run of commit bb1b80c before it. Its verdict was SIGNOFF OPEN for signoff/kaivo.toml
 (only the model's rows, which stand in signoff/pending, were open) and SIGNOFF
 PASS for signoff/kaivo_core.toml. Each coverage point starts from the operating
 point with EN high and is read over the last 15 ns of 40 ns (doc/failures.rst,
@@ -83,8 +84,10 @@ figures. Every figure below comes from the extracted core, except tail_noise
 | core_top (drawn core) | at least 2200 MHz | 2341 (tt hp=0) | 2248 (ss_hot hp=0) | met |
 
 The drawn core measures 263 by 424 um (111,553 um2); its picture is in the
-datasheet. Phase noise waits for the model, and stands in signoff/pending with
-the records that have not been run on the repaired circuit.
+datasheet. Phase noise waits for the model bench, and stands in signoff/pending
+with the other open items: the settling record at the solver tolerance that
+keeps the varactor's charge, the band bank's turn-on in LP and the ripple on
+the band switches' gate lines.
 
 ## Use
 
