@@ -99,7 +99,8 @@ I tanh(gm v / I) with I = 1 mA and gm = 40 mS (tests/cases/model/). The
 transient runs at a fixed 1 ps step with RELTOL 1e-4. The ISF run injects
 25 fC (1% of q_max) in 10 ps pulses at eight phases, 60.125 periods apart,
 so the amplitude has relaxed for five time constants (2 R C) before each next
-injection.
+injection. The results below are those of ``python3 -m pytest tests/test_model.py``
+at commit 049bdd2.
 
 .. list-table::
    :header-rows: 1
