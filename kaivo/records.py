@@ -26,6 +26,22 @@ def numbers(values, names):
         return None
 
 
+def deck_param(deck, name):
+    """Value of the last .param line that starts with name, as written, or None."""
+    found = re.findall(rf"^\.param {name}=(\S+)", deck, re.M)
+    return found[-1] if found else None
+
+
+def corner_of(folder, corners):
+    """The corner that names a run folder of signoff sim, or None.
+
+    The deck's header names the process, not the corner, so the corner is read from
+    the folder's name, which signoff sim starts with it.
+    """
+    name = Path(folder).name
+    return next((corner for corner in corners if name == corner or name.startswith(corner + "_")), None)
+
+
 def write(path, lines):
     text = "\n".join(lines) + "\n"
     Path(path).write_text(text)

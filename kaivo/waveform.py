@@ -91,8 +91,6 @@ def read_wrdata(path, min_samples=MIN_SAMPLES):
     return columns[0], dict(zip(names[1:], columns[1:]))
 
 
-# cycles
-
 def read_raw(path, min_samples=MIN_SAMPLES):
     """Vectors of an ngspice binary raw file of real data, by name, with time first."""
     path = Path(path)
@@ -131,6 +129,8 @@ def read_raw(path, min_samples=MIN_SAMPLES):
         raise fail("time does not increase")
     return t, {name: table[:, index] for index, name in enumerate(names) if index}
 
+
+# cycles
 
 def differential(vp, vn):
     return np.asarray(vp, dtype=float) - np.asarray(vn, dtype=float)
@@ -182,7 +182,7 @@ def crossings(t, v, t_from=None, t_to=None, min_crossings=MIN_CROSSINGS):
 
 
 def frequency(t, v, t_from=None, t_to=None, min_crossings=MIN_CROSSINGS):
-    _, times, _ = _crossings(t, v, t_from, t_to, min_crossings)
+    times = crossings(t, v, t_from, t_to, min_crossings)
     return float((times.size - 1) / (times[-1] - times[0]))
 
 

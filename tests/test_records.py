@@ -1,4 +1,4 @@
-from kaivo.records import numbers, runs
+from kaivo.records import corner_of, deck_param, numbers, runs
 
 OUTPUT = """varactor_charge tt rtol=0.001 tstep=1.4e-11: vref_1us=1.4478, drift_mv_us=5.511
 pushing ss_cold grow=0.1 hp=1: f_mhz=2012.5, itail_ma=2.94
@@ -26,3 +26,24 @@ def test_a_garbled_figure_gives_none():
 def test_other_benches_and_summary_lines_are_left_out():
     assert len(runs(OUTPUT, "varactor_charge")) == 1
     assert runs(OUTPUT, "osc") == []
+
+
+DECK = """* run at ss, 1.62 V, -40 C, res high, cap high
+.param band=3.0
+.param band=4 vtune=0.9 hp=1
+.param hp=1 band=0 vtune=0.2
+.param band=5.0
+"""
+
+
+def test_deck_param_is_the_last_line_that_starts_with_it():
+    assert deck_param(DECK, "band") == "5.0"
+    assert deck_param(DECK, "hp") == "1"
+    assert deck_param(DECK, "vtune") is None
+
+
+def test_corner_from_the_run_folder_with_underscores_in_names():
+    corners = ["ss_hot", "ss_cold", "tt"]
+    assert corner_of("build/slope/spec/slope/ss_cold_band_1.0_hp_1.0", corners) == "ss_cold"
+    assert corner_of("runs/tt", corners) == "tt"
+    assert corner_of("runs/ss_band_1.0", corners) is None

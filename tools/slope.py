@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from kaivo import records  # noqa: E402
 from kaivo.post import STAIR_LEVELS, level_name  # noqa: E402
 
 CONFIG = "tools/slope.toml"
@@ -15,23 +16,17 @@ MIDPOINTS = [round((low + high) / 2, 2) for low, high in zip(STAIR_LEVELS[:-1], 
 
 
 def last_param(deck, name):
-    found = re.findall(rf"^\.param {name}=(\S+)", deck, re.M)
-    return int(float(found[-1])) if found else None
+    found = records.deck_param(deck, name)
+    return int(float(found)) if found is not None else None
 
 
 def collect(out, corners):
-    """Figures of every run folder, keyed by corner, mode and band, and the failures.
-
-    The deck's header names the process, not the corner, so the corner is the run
-    folder's prefix, which signoff sim writes.
-    """
+    """Figures of every run folder, keyed by corner, mode and band, and the failures."""
     results, failures = {}, []
     for deck_path in sorted(Path(out).rglob("run.sp")):
         folder = deck_path.parent
         deck = deck_path.read_text()
-        corner = next((name for name in corners if folder.name == name or folder.name.startswith(name + "_")),
-                      folder.name)
-        key = (corner, last_param(deck, "hp"), last_param(deck, "band"))
+        key = (records.corner_of(folder, corners) or folder.name, last_param(deck, "hp"), last_param(deck, "band"))
         text = "".join((folder / name).read_text(errors="replace")
                        for name in ("post.log", "run.log") if (folder / name).exists())
         figures = {name: float(value) for name, value in FIGURE.findall(text)}

@@ -1,7 +1,6 @@
 """Peak gate-oxide and drain-source voltage of every MOS device at 1.98 V, at -40 C and 85 C."""
 
 import argparse
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from kaivo import netlist, waveform  # noqa: E402
+from kaivo import netlist, records, waveform  # noqa: E402
 
 CONFIG = "tools/stress.toml"
 CORNERS = {"ff_cold": "-40 C", "ff_hot": "85 C"}
@@ -21,8 +20,7 @@ SETS = [("1", "0,1,2,3,4,5,6,7", "0.2,1.6"), ("0", "0,7", "0.2,1.6")]
 
 
 def last_param(deck, name):
-    found = re.findall(rf"^\.param {name}=(\S+)", deck, re.M)
-    return found[-1] if found else "?"
+    return records.deck_param(deck, name) or "?"
 
 
 def run(out, jobs, schematic):
@@ -90,7 +88,7 @@ def main():
 
     worst = {corner: {} for corner in CORNERS}
     for folder in folders:
-        corner = next((name for name in CORNERS if folder.name.startswith(name + "_")), None)
+        corner = records.corner_of(folder, CORNERS)
         if corner is None:
             raise SystemExit(f"{folder}: not a run of {', '.join(CORNERS)}")
         deck = (folder / "run.sp").read_text()
