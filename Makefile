@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= osc
 CORNER ?= tt
 
-.PHONY: all vco sim test check tables layout signoff startup-check crossings settling pushing slope bandswitch stress charge-check plots clean
+.PHONY: all vco sim test check tables layout signoff startup-check crossings settling pushing slope bandswitch stress charge-check model-map plots clean
 
 all: tables check
 
@@ -66,6 +66,11 @@ stress:
 # a minute or two on 4 cores
 charge-check:
 	$(PYTHON) tools/charge_check.py --record doc/charge_check.rst
+
+# outside ci: the model's slow lines over vtune at bands 0 and 7, and the whole model at
+# every band, at tt and ff_cold; about four hours of cpu, an hour on 6 cores
+model-map:
+	$(PYTHON) tools/model_map.py --record doc/model_map.rst
 
 # outside ci, about an hour on 3 cores
 slope:

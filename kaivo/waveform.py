@@ -34,7 +34,8 @@ def _contents(path, binary=False):
         raise WaveformError(f"{path}: cannot be read ({error.strerror})") from None
 
 
-def read_wrdata(path, min_samples=MIN_SAMPLES):
+def read_wrdata(path, min_samples=MIN_SAMPLES, increasing=True):
+    """Scale and named vectors of a wrdata file; a nested dc sweep sets increasing False."""
     path = Path(path)
 
     def fail(reason):
@@ -79,7 +80,7 @@ def read_wrdata(path, min_samples=MIN_SAMPLES):
                    f"value is {data[row, column]}")
 
     steps = np.diff(data[:, 0])
-    if (steps <= 0).any():
+    if increasing and (steps <= 0).any():
         row = int(np.argmax(steps <= 0)) + 1
         raise fail(f"line {lines[row + 1][0]}: {names[0]} is not strictly increasing "
                    f"({data[row - 1, 0]:.9g} then {data[row, 0]:.9g})")
@@ -91,8 +92,8 @@ def read_wrdata(path, min_samples=MIN_SAMPLES):
     return columns[0], dict(zip(names[1:], columns[1:]))
 
 
-def read_raw(path, min_samples=MIN_SAMPLES):
-    """Vectors of an ngspice binary raw file of real data, by name, with time first."""
+def read_raw(path, min_samples=MIN_SAMPLES, scale="time"):
+    """Vectors of an ngspice binary raw file of real data, by name, with the scale first."""
     path = Path(path)
 
     def fail(reason):
@@ -113,8 +114,8 @@ def read_raw(path, min_samples=MIN_SAMPLES):
         names = [header[first + index].split()[1] for index in range(count)]
     except (KeyError, ValueError, IndexError):
         raise fail("garbled header") from None
-    if names[0] != "time":
-        raise fail(f"first vector is {names[0]!r}, not time")
+    if names[0] != scale:
+        raise fail(f"first vector is {names[0]!r}, not {scale}")
 
     values = np.frombuffer(data, dtype="<f8", offset=start + len(b"Binary:\n"))
     if values.size != count * points:
@@ -126,7 +127,7 @@ def read_raw(path, min_samples=MIN_SAMPLES):
         raise fail("a value is not finite")
     t = table[:, 0]
     if np.any(np.diff(t) <= 0):
-        raise fail("time does not increase")
+        raise fail(f"{scale} does not increase")
     return t, {name: table[:, index] for index, name in enumerate(names) if index}
 
 

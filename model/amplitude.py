@@ -35,30 +35,39 @@ def describing_conductance(current, amplitude, tap=1.0):
     return fundamental_current(current, amplitude / tap) / amplitude
 
 
-def steady_amplitude(current, conductance, tap=1.0, lowest=1e-6, highest=100.0):
-    """Tank amplitude (V) where the describing conductance equals conductance (S).
+def steady_amplitude(current, conductance, tap=1.0, lowest=1e-6, highest=100.0, grid=GRID,
+                     iterations=60):
+    """Tank amplitude (V) where the describing conductance equals the tank's (S).
 
-    The tap is the ratio of tank to gate amplitude (n of a capacitive tap).
-    The largest crossing from gain to loss is taken, since that is the
-    amplitude the oscillator keeps once it has started.
+    The tank's conductance is a number, or a function of the tank amplitude where
+    its loss depends on the swing. The tap is the ratio of tank to gate amplitude
+    (n of a capacitive tap). The largest crossing from gain to loss is taken,
+    since that is the amplitude the oscillator keeps once it has started.
     """
-    if conductance <= 0 or tap <= 0:
-        raise ModelError(f"tank conductance {conductance:.4g} S and tap {tap:.4g} must be "
-                         f"positive")
-    amplitudes = np.geomspace(lowest, highest, GRID)
-    excess = np.array([describing_conductance(current, a, tap) for a in amplitudes]) \
-        - conductance
-    falls = np.flatnonzero((excess[:-1] > 0) & (excess[1:] <= 0))
+    loss = conductance if callable(conductance) else (lambda amplitude: conductance)
+    if tap <= 0:
+        raise ModelError(f"tap {tap:.4g} must be positive")
+
+    def excess(amplitude):
+        tank = float(loss(amplitude))
+        if not tank > 0:
+            raise ModelError(f"tank conductance {tank:.4g} S at {amplitude:.4g} V must be "
+                             f"positive")
+        return describing_conductance(current, amplitude, tap) - tank
+
+    amplitudes = np.geomspace(lowest, highest, grid)
+    values = np.array([excess(a) for a in amplitudes])
+    falls = np.flatnonzero((values[:-1] > 0) & (values[1:] <= 0))
     if falls.size == 0:
-        if excess[0] <= 0:
-            raise ModelError(f"small-signal conductance {excess[0] + conductance:.4g} S is "
-                             f"below the tank's {conductance:.4g} S, so the tank cannot start")
+        if values[0] <= 0:
+            raise ModelError(f"small-signal conductance {values[0] + loss(lowest):.4g} S is "
+                             f"below the tank's {loss(lowest):.4g} S, so the tank cannot start")
         raise ModelError(f"no steady amplitude below {highest:.4g} V")
 
     low, high = amplitudes[falls[-1]], amplitudes[falls[-1] + 1]
-    for _ in range(60):
+    for _ in range(iterations):
         middle = math.sqrt(low * high)
-        if describing_conductance(current, middle, tap) > conductance:
+        if excess(middle) > 0:
             low = middle
         else:
             high = middle
@@ -91,3 +100,18 @@ def fundamental_amplitude(t, v, t_from=None, t_to=None):
     cosine = np.trapezoid(values * np.cos(omega * times), times) * 2 / span
     sine = np.trapezoid(values * np.sin(omega * times), times) * 2 / span
     return float(math.hypot(cosine, sine))
+
+
+def phasor(t, v, frequency, t_from, t_to):
+    """Complex amplitude of v at a known frequency over the whole cycles in the window."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    cycles = math.floor((t_to - t_from) * frequency)
+    if cycles < 2:
+        raise ModelError(f"a window of {t_to - t_from:.3g} s holds fewer than two cycles")
+    inside = (t >= t_to - cycles / frequency) & (t <= t_to)
+    if np.count_nonzero(inside) < 16 * cycles:
+        raise ModelError(f"{np.count_nonzero(inside)} samples over {cycles} cycles, too few")
+    times, values = t[inside], v[inside]
+    turn = np.exp(-2j * math.pi * frequency * times)
+    return complex(2 * np.trapezoid(values * turn, times) / (times[-1] - times[0]))

@@ -58,13 +58,14 @@ def _crossings(t, v, t_from, t_to):
 
 # one injection
 
-def excess_phase(t, v, t_inject, window, settle):
+def excess_phase(t, v, t_inject, window, settle, chirp=False):
     """Excess phase after a charge injected at t_inject (seconds).
 
     The rising crossings over `window` seconds before the injection and over
     `window` seconds from `settle` seconds after it are fitted with one period
     and an offset that steps at the injection. The step is the excess phase,
-    so no unperturbed run is needed.
+    so no unperturbed run is needed. With chirp, the fit also takes a steady
+    change of the period, for an oscillator whose bias is still drifting.
     """
     before = _crossings(t, v, t_inject - window, t_inject)
     after = _crossings(t, v, t_inject + settle, t_inject + settle + window)
@@ -76,11 +77,15 @@ def excess_phase(t, v, t_inject, window, settle):
         raise ModelError(f"injection at {t_inject:.4g} s: crossings do not map to whole "
                          f"cycles (the waveform is not periodic around the injection)")
 
-    # t_n = start + n T + step for the crossings after the injection
+    # t_n = start + n T (+ rate n^2) + step for the crossings after the injection
     stepped = np.concatenate([np.zeros(before.size), np.ones(after.size)])
-    basis = np.column_stack([np.ones(times.size), cycles, stepped])
-    (start, period, step), *_ = np.linalg.lstsq(basis, times, rcond=None)
-    residual = float(np.sqrt(np.mean((basis @ [start, period, step] - times) ** 2)))
+    columns = [np.ones(times.size), cycles, stepped]
+    if chirp:
+        columns.append(cycles ** 2)
+    basis = np.column_stack(columns)
+    solution, *_ = np.linalg.lstsq(basis, times, rcond=None)
+    start, period, step = solution[:3]
+    residual = float(np.sqrt(np.mean((basis @ solution - times) ** 2)))
 
     phase = (2 * math.pi * (t_inject - start) / period + RISING_PHASE) % (2 * math.pi)
     shift = -2 * math.pi * step / period
@@ -89,12 +94,12 @@ def excess_phase(t, v, t_inject, window, settle):
 
 # the isf over a cycle
 
-def isf(t, v, injections, charge, q_max, window, settle):
+def isf(t, v, injections, charge, q_max, window, settle, chirp=False):
     """Gamma = delta_phase * q_max / dq at each injection (charge dq in coulombs)."""
     if charge == 0 or q_max <= 0:
         raise ModelError(f"charge {charge:.4g} C and q_max {q_max:.4g} C must be nonzero "
                          f"and positive")
-    shifts = [excess_phase(t, v, time, window, settle) for time in injections]
+    shifts = [excess_phase(t, v, time, window, settle, chirp) for time in injections]
     phases = np.array([shift.phase for shift in shifts])
     gamma = np.array([shift.excess_phase for shift in shifts]) * q_max / charge
     return phases, gamma, shifts

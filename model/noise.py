@@ -100,6 +100,18 @@ class Source:
 
 
 @dataclass(frozen=True)
+class Effective:
+    """A white noise current whose effective ISF, the ISF times the modulation of the noise
+    over the cycle, has the rms given (Hajimiri and Lee, section on cyclostationary noise)."""
+    name: str
+    rms: float
+    density: float
+
+    def term(self, q_max, offset):
+        return white_term(self.rms, self.density, q_max, offset)
+
+
+@dataclass(frozen=True)
 class Line:
     """A slow bias or control line (Hz per V or A, V or A per sqrt(Hz), Hz corner)."""
     name: str

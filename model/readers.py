@@ -13,11 +13,11 @@ NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[
 
 # wrdata tables
 
-def read_wrdata(path, names, min_samples=waveform.MIN_SAMPLES):
+def read_wrdata(path, names, min_samples=waveform.MIN_SAMPLES, increasing=True):
     """Scale and the named vectors of a wrdata file (wr_singlescale and wr_vecnames set)."""
     path = Path(path)
     try:
-        scale, columns = waveform.read_wrdata(path, min_samples)
+        scale, columns = waveform.read_wrdata(path, min_samples, increasing)
     except WaveformError as error:
         raise ModelError(str(error)) from None
 
