@@ -32,8 +32,8 @@ checked against the first-cut circuit.
      - Both tail legs are built of units, 7 always on, 1 more with BAND1 and
        2 more with BAND2, so the current steps from 70% to 100%.
      - coverage prints swing_max_mv and vstress_max_v at every corner, rows
-       swing_high and swing_low. The model's triode term is pending with the
-       model.
+       swing_high and swing_low. The model's describing function takes the
+       pair from a table of one finger, triode included; row model_amplitude.
    * - R3
      - high
      - The 1 mV kick decays in about 1.7 ns while the loop has no gain, so a
@@ -55,8 +55,12 @@ checked against the first-cut circuit.
      - medium
      - The model's .ac of the cross-coupled tank gives a negative
        conductance.
-     - The model opens the cross-coupling. Not built yet.
-     - pending (model).
+     - The model opens the loop with a differential short across the gates,
+       so each CB returns to an AC ground at the gates' bias and their
+       common mode moves as in the oscillator. Grounding each gate instead
+       left the amplitude 36% high (doc/failures.rst, Model amplitude with the
+       gates grounded).
+     - row model_amplitude; tests/test_model.py on the ideal tank.
    * - R6
      - medium
      - Opening the IREF path or grounding the mirror gate line at EN low costs
@@ -68,8 +72,11 @@ checked against the first-cut circuit.
      - medium
      - Injecting the ISF one run at a time costs 30 to 120 core-minutes a
        corner.
-     - One transient a mode with 16 injections. Not built yet.
-     - pending (model).
+     - One transient a mode and setting with 16 injections 7 ns apart (8 into
+       the tank, 8 into the gates, completed by the symmetry of Gamma), and
+       static steps for the slow lines. The model bench costs about 5 to 7
+       CPU minutes a corner.
+     - the model bench; .ci/run prints its CPU time.
    * - R8
      - medium
      - The MIM corners (+13%, -12%) shrink the varactor range in LSB at ss.
@@ -94,8 +101,9 @@ checked against the first-cut circuit.
      - Varactor bias resistors of 20 kOhm add FM noise.
      - 3 kOhm is used, with VREF filtered by 400 kOhm and 4.9 pF. The bias
        noise common to both varactors is 1.5 to 2.0 nV/sqrt(Hz) at 1 MHz, an
-       estimate from .noise. The model's noise list is pending.
-     - row bias_noise. The model's noise term is pending (model).
+       estimate from .noise. The model carries the varactor nodes' common-mode
+       noise through their measured sensitivity.
+     - row bias_noise; the model's breakdown (varactor bias) at every corner.
    * - R12
      - low
      - Sampling only the VTUNE ends hides non-monotonic tuning.
@@ -112,7 +120,8 @@ checked against the first-cut circuit.
      - A 3:1 current ratio gives 8 to 9.5 dB between the modes, short of the
        12 dB stretch row.
      - None. LP stays at about a third of HP.
-     - row pn_range_stretch (pending with the model).
+     - row pn_range_stretch, printed: 1.5 to 4 dB over the corners, because
+       the slow lines' terms are close to the white floor in both modes.
    * - C1
      - high
      - The varactor reference belongs to no block. If it restarts from 0 V at
@@ -126,8 +135,8 @@ checked against the first-cut circuit.
        nodes take charge through their 3 kOhm resistors.
      - rows wake_drift (frequency change after start-up) and bias_noise
        (common-mode bias noise at 1 MHz, an estimate from .noise) of the
-       project's configuration, at every corner. The noise term of the
-       phase-noise model is pending with the model.
+       project's configuration, at every corner, and the model's varactor bias
+       term.
    * - C2
      - medium
      - Extracted coverage is judged only at the top frequency, so layout
@@ -164,7 +173,8 @@ held by a row of the project's configuration or recorded by a make target.
        mirror fingers are 4 um by 1 um. The tail_noise bench reads 0.11 to
        0.14 nA/sqrt(Hz) in HP and 0.06 to 0.07 in LP over the corners.
      - row tail_noise (HP, at most 0.2 nA/sqrt(Hz)) at every corner;
-       ``make pushing`` records the pushing at band 4.
+       ``make pushing`` records the pushing at band 4; the model's tail
+       current term at every corner (-123 to -130 dBc/Hz at 1 MHz).
    * - D2
      - high
      - The IREF pin sat at 1.49 V at ss_cold with VDD at 1.62 V, because
@@ -261,6 +271,66 @@ held by a row of the project's configuration or recorded by a make target.
    * - P5
      - medium
      - Injecting every node class in one transient costs too much CPU.
-     - The model, with its tank and gate injections and static-step
-       sensitivities, comes with the phase-noise model.
-     - pending (model); .ci/run prints its CPU time.
+     - The model keeps the 16 injections for the tank and the gates and
+       takes the slow lines from static steps of 10 uA and 10 mV, each its
+       own short run.
+     - the model bench; .ci/run prints its CPU time.
+
+Review of the drawn core
+------------------------
+
+The drawn core was read as a designer reads it: its cells, the layout plot,
+the records and a clean-clone sign-off run, with single-corner runs of static
+steps, the tail noise deck at other settings and start-up at other settings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - medium
+     - The last inverter of a band driver reaches 2.12 V at ff, 1.98 V,
+       -40 C, and the off legs' cascode gate-line switches about 2.02 V,
+       from the on switch's coupling of its plates' 2 f0 common mode.
+     - Open.
+     - ``make stress``; pending datasheet_stress.
+   * - V2
+     - medium
+     - A 10% step of the base leg reads nearly twice the pushing of a 0.2%
+       step.
+     - The model takes its sensitivities from 10 uA on the tail (about 0.2%
+       of the HP current) and about 10 mV on VB and VREF.
+     - the model bench's printed sensitivities; doc/pushing.rst names its
+       10% step.
+   * - V3
+     - medium
+     - VREF's sensitivity at band 0 near VTUNE 0.5 V is above the 750 MHz/V
+       that row bias_noise assumed.
+     - The model steps the varactor nodes themselves and evaluates the slow
+       lines over VTUNE in 0.1 V steps at bands 0 and 7 (``make model-map``),
+       and runs at the worst setting found as well as at the top of the
+       range. It reads up to 850 MHz/V.
+     - the model bench at band 0, VTUNE 0.4 V; doc/model_map.rst.
+   * - V4
+     - low
+     - The tail's noise at 100 kHz is about 8 times its 1 MHz density.
+     - The model gives the phase noise from 100 kHz to 10 MHz with its
+       breakdown, and the datasheet states where the slow lines meet the
+       white floor.
+     - the datasheet's phase-noise plot (tools/plots.py).
+   * - V5
+     - low
+     - The D8 frequency record over five time constants costs about 5.3 CPU
+       hours a case.
+     - Open.
+     - pending settling_frequency.
+   * - V6
+     - low
+     - A band change in LP at ss_hot stops the oscillation for about 180 ns.
+     - Open.
+     - pending band_switch_recovery.

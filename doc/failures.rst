@@ -401,3 +401,55 @@ inductor for the whole run. That put 50 mV of offset on one tank node, which
 added to the stress figure. The fixture's kick now returns to zero after
 kickw (the whole run unless a bench asks for a pulse); coverage and
 modeswitch use 200 ps.
+
+Model pair table between source levels
+--------------------------------------
+
+The first table of the pair finger swept its gate and drain against ground
+at source levels 0.1 V apart. At the bias point (tt, HP, band 0) it gave
+5.02 mA for the pair against the 4.31 mA that flows at the inductor's centre
+tap.
+
+Cause: the current is strongly convex in the source voltage, so a straight
+line between levels 0.1 V apart lies well above it.
+
+Fix: the finger is swept against VGS and VDS at each source level, so only
+the body effect is interpolated between levels. The table then gives
+4.37 mA.
+
+Model amplitude with a stiff tail
+---------------------------------
+
+With the tail held at its DC current through the cycle, the describing
+function gave 989 mV against the transient's 1222 mV (tt, HP, band 0, VTUNE
+1.6 V), 19% low, and 343 mV against 424 mV in LP.
+
+Cause: a current-limited pair gives at most (2 / pi) I_tail at the
+fundamental, but the tail node's capacitance (about 2 pF from .ac at 2 f0)
+carries the pair's current peaks at twice the carrier, so the pair's current
+exceeds the tail current within the cycle. The transient's pair current
+averaged 4.72 mA where the tail carries 4.31 mA at the bias point.
+
+Fix: the describing function runs the tail node over the cycle, with the
+tail current on average and the node's capacitance from .ac.
+
+Model amplitude with the gates grounded
+---------------------------------------
+
+Opening the loop by an AC ground on each gate left the model 36% above the
+transient at band 0, VTUNE 0.5 V in HP (1263 mV against 930 mV, tt). The
+pair's current from the finger table along the transient's own waveforms
+gave 3.51 mS at the fundamental, while the tank driven with a sine took only
+2.88 mS.
+
+Cause: with each gate grounded, CB sits from each tank node to ground, and
+the tank's common mode at 2 f0 sees a far larger capacitance than in the
+oscillator, where CB is in series with CA and the gate. The common mode at
+2 f0 then stays small, and the varactors, whose capacitance it moves, take
+less power from the fundamental. The effect is largest where the tuning
+slope is steep.
+
+Fix: the loop is opened by a differential short across the gates, so the
+gates' common mode moves as in the oscillator. The driven tank then takes
+3.53 mS at the same swing, and the model is within 9% of the transient at tt
+in every mode and setting.

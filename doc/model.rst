@@ -131,10 +131,116 @@ part of each amplitude kick into phase. A run with no injected charge reads
 an excess phase of a few tenths of a percent of that of a 1% injection, which
 is the noise floor of the measurement at this step.
 
+The model bench
+---------------
+
+The bench model (``python3 -m model.bench``, a command bench of
+signoff/kaivo.toml) runs once a corner. It includes the corner's header and
+netlist from signoff, so the core is the extracted one and the VB generator and
+buffer are their schematics. model/probe.py adds the core's inner nets (tail,
+VREF, the gates, the varactor nodes and VB) to the port lists of vco_core and
+kaivo_vco, and brings the inductor's centre tap through a 0 V source. No device
+changes. Each mode is taken at two settings, the top of the range (band 0,
+VTUNE 1.6 V) and the setting where the slow lines' terms are largest (band 0,
+VTUNE 0.4 V, where ``make model-map`` found them largest at ff_cold, the worst
+corner; at tt they peak at 0.6 V), and the higher estimate of the two is
+reported. Each mode and setting runs these decks, one thread each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Runs
+     - Gives
+   * - benches/model_pair.sp
+     - once a corner, dc sweep of one pair finger over VGS and VDS at ten
+       source levels
+     - the pair's drain current for the describing function and its gm along
+       the transient
+   * - benches/model_tran.sp
+     - 35 ns from the operating point with EN high and a 50 mV kick
+     - carrier, tank amplitude, tap ratio and the settled waveforms (the base)
+   * - benches/model_noise.sp
+     - .op, .ac and .noise
+     - tank and gate admittance at the carrier, the tail node's capacitance at
+       2 f0, the noise of every device at the carrier and of each slow line
+       from 100 kHz to 10 MHz
+   * - benches/model_tran.sp, four times
+     - the base with 10 uA out of the tail node, 10 uA into VB, 25 nA into
+       VREF (about 10 mV) or VTUNE 10 mV higher
+     - each slow line's sensitivity, from the frequency over the last 10 ns
+   * - benches/model_tran.sp with injections
+     - eight charge pulses into the tank, then eight into the gates, 7 ns
+       apart and a sixteenth of a cycle apart in phase, 2% of q_max each
+     - the ISF of the tank and the gates
+   * - benches/model_drive.sp, twice
+     - a sine across the opened tank at 0.85 and 1.15 times the base's swing
+     - the tank's loss at the carrier against the swing
+
+The loop is opened by a 1 uF differential short across the gates, so each CB
+returns to an AC ground at the gates' own bias while the gates' common mode
+moves as in the oscillator. For the gate network's noise the short goes
+across the tank instead. A noise source's current is its output noise at the
+carrier over the open tank's (or gates') impedance there. The ISF is fitted
+with a period that may drift (``chirp``), since VREF and the varactor nodes
+are still settling 35 ns after start, and the eight points of each node are
+completed by Gamma(phi + pi) = -Gamma(phi).
+
+The terms at an offset are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Source
+     - Form
+   * - tank: group
+     - the devices of a group, noise with the loop open
+     - white, tank ISF
+   * - pair m1, pair m2
+     - the pair's noise at the bias point, weighted by gm over the cycle over
+       gm at the bias point
+     - white, the rms of the tank ISF times that weight
+   * - gates: group
+     - the gate network's devices, with the tank shorted
+     - white, gate ISF
+   * - tail near 2 f0
+     - the tail current's noise at 100 MHz, taken as white up to 2 f0
+     - white, the tank ISF times the differential share -(gm1 - gm2) /
+       2 (gm1 + gm2) of a tail current step, its mean left out
+   * - tail current, vb, varactor bias
+     - each line's .noise times its sensitivity, the tail's current at the
+       centre tap and the varactor nodes' common mode
+     - (K S)^2 / (2 f_m^2)
+
+The VTUNE filter's term, its 1 kOhm times the VTUNE sensitivity, is printed
+beside the total and is not in it, since it belongs to the PLL.
+
+The amplitude is the describing function of the pair from the finger table
+into the tank's loss. The tail node holds the tail current on average, and
+its capacitance at 2 f0 carries the rest (a backward-Euler run over three
+cycles), so the pair's current can peak above the tail current. The tank's
+loss is the driven conductance at the swing, less the pair's output
+conductance at the bias point (which the table holds) and plus the gate
+network's conductance over n^2. The tap n is the transient's ratio of tank to
+gate amplitude. amplitude_error_pct is the largest difference from the base
+transient's amplitude over the modes and settings.
+
+The bench prints pn_high_dbc, pn_low_dbc (the higher setting of each mode),
+pn_range_db, amplitude_error_pct, the estimate of every mode and setting with
+its breakdown and sensitivities, and writes model.json in its run folder for
+tools/plots.py. It exits non-zero when a run fails, a file is missing or
+garbled, or a figure cannot be formed. With ``--at band=B --at vtune=V``
+signoff sim runs it at that setting alone, and ``--at slow=1`` gives the slow
+lines alone, which ``make model-map`` uses.
+
 Limits
 ------
 
-The model bench, which feeds the model with the ISF and noise of the drawn
-core at each corner and mode, is not built yet. The ISF of a source is its
-effective ISF, so the caller folds in the cyclostationary modulation of its
-noise.
+Every figure is an estimate. The noise of each device is taken at the bias
+point with the oscillation stopped, and only the pair's noise is weighted over
+the cycle. The pair's 1/f noise reaches the phase only through c0 of its
+effective ISF, which the symmetry keeps near zero, so its up-conversion by
+the varactor's nonlinearity is not modelled. The tail's noise near 2 f0 is
+taken as white from 100 MHz up. The sensitivities are static, from steps of
+about 0.2% of the tail current and 10 mV.

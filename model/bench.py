@@ -31,8 +31,9 @@ from model.readers import read_wrdata
 from model.runs import ROOT, Design, run
 
 MODES = {"hp": 1, "lp": 0}
-# band and vtune; the steep setting is where make model-map found the slow lines' terms largest
-SETTINGS = {"top": (0, 1.6), "steep": (0, 0.5)}
+# band and vtune; steep is where make model-map found the slow lines' terms largest at
+# ff_cold, the worst corner (at tt they peak at 0.6 v)
+SETTINGS = {"top": (0, 1.6), "steep": (0, 0.4)}
 OFFSET = 1e6
 # the .ac runs from half to one and a half times the carrier in 101 points
 CARRIER = 50
@@ -198,16 +199,36 @@ def operating_point(folder):
 # one mode at one setting
 
 def injection_plan(t, vtank, charge):
-    """Times of the charge injections, placed from the settled waveform's rising crossings."""
+    """Times of the charge injections, placed from the settled waveform's rising crossings.
+
+    The period still drifts while VREF and the varactor nodes settle, so the crossings
+    are extrapolated with a period that changes at a steady rate.
+    """
     marks = waveform.crossings(t, vtank, SETTLED - WINDOW, SETTLED)
+    cycles = np.arange(marks.size)
+    fit = np.polyfit(cycles, marks, 2)
     period = (marks[-1] - marks[0]) / (marks.size - 1)
     injections = []
     for number in range(2 * INJECTIONS):
         target = SETTLED + number * SPACING
-        cycles = round((target - marks[-1]) / period)
-        moment = marks[-1] + (cycles + (number % INJECTIONS + 0.5) / (2 * INJECTIONS)) * period
+        cycle = cycles[-1] + round((target - marks[-1]) / period)
+        fraction = (number % INJECTIONS + 0.5) / (2 * INJECTIONS)
+        moment = float(np.polyval(fit, cycle + fraction))
         injections.append(("itankinj" if number < INJECTIONS else "igateinj", moment, charge))
     return marks, injections
+
+
+def series_of(phases, gamma):
+    """Fourier series of Gamma over the cycle, completed by Gamma(phi + pi) = -Gamma(phi),
+    with as many harmonics up to HARMONICS as the phases' spread allows."""
+    phases = np.concatenate([phases, phases + math.pi])
+    gamma = np.concatenate([gamma, -gamma])
+    for harmonics in range(HARMONICS, 0, -1):
+        try:
+            return fourier(phases, gamma, harmonics)
+        except ModelError:
+            if harmonics == 1:
+                raise
 
 
 def slow_lines(folder, roles, base, steps):
@@ -301,7 +322,7 @@ def evaluate(folder, design, roles, finger, fingers, hp, band, vtune, workers, s
                                     {name: settled(*results[name]) for name in STEPS})
     result = {
         "band": band, "vtune": vtune, "f_hz": base["f"], "amplitude_v": base["amplitude"],
-        "sensitivity": sensitivity,
+        "tail_current_a": bias["current"], "sensitivity": sensitivity,
         "slow": {name: line_term(line, OFFSET).term(q_max, OFFSET) for name, line in lines.items()},
         "line_groups": {name: {group: float(np.interp(OFFSET, line[1], power))
                                for group, power in line[3].items()}
@@ -317,8 +338,7 @@ def evaluate(folder, design, roles, finger, fingers, hp, band, vtune, workers, s
         moments = [moment for name, moment, _ in injections if name == node]
         phases, gamma, _ = isf(t_isf, columns_isf["vtank"], moments, SHARE * q_max, q_max,
                                FIT_WINDOW, FIT_SETTLE, chirp=True)
-        series[node] = fourier(np.concatenate([phases, phases + math.pi]),
-                               np.concatenate([gamma, -gamma]), HARMONICS)
+        series[node] = series_of(phases, gamma)
     tank_isf, gate_isf = series["itankinj"], series["igateinj"]
 
     # the pair's conduction and the tail's differential share over the settled cycles
@@ -369,8 +389,8 @@ def evaluate(folder, design, roles, finger, fingers, hp, band, vtune, workers, s
         "conductance_ac_s": tank_y[CARRIER].real + others,
         "conductance_s": conductance(model_amplitude), "capacitance_f": capacitance,
         "tail_capacitance_f": tail_capacitance, "q_max_c": q_max,
-        "tank_isf": {"rms": tank_isf.rms, "c0": tank_isf.c0, "harmonics": tank_isf.amplitudes},
-        "gate_isf": {"rms": gate_isf.rms, "c0": gate_isf.c0, "harmonics": gate_isf.amplitudes},
+        "tank_isf": {"rms": tank_isf.rms, "c0": tank_isf.c0, "amplitudes": tank_isf.amplitudes},
+        "gate_isf": {"rms": gate_isf.rms, "c0": gate_isf.c0, "amplitudes": gate_isf.amplitudes},
         "pair_rms": pair_rms, "tail_rms": tail_rms, "tail_mean": carried_mean,
         "estimate": curves[OFFSET], "curves": curves, "vtune_filter": result["slow"]["vtune filter"],
     })
@@ -394,8 +414,10 @@ def describe(mode, setting, result):
     lines.append(f"  sensitivities: tail {sens['tail'] * 1e-9:+.2f} MHz/mA, vb "
                  f"{sens['vb'] * 1e-6:+.1f} MHz/V, varactor bias {sens['vref'] * 1e-6:+.1f} MHz/V, "
                  f"vtune {sens['vtune'] * 1e-6:+.1f} MHz/V")
-    lines.append(f"  tank ISF rms {result['tank_isf']['rms']:.3f}, gate ISF rms "
-                 f"{result['gate_isf']['rms']:.3f}, q_max {result['q_max_c'] * 1e12:.3f} pC, "
+    lines.append(f"  tank ISF rms {result['tank_isf']['rms']:.3f} "
+                 f"({len(result['tank_isf']['amplitudes'])} harmonics), gate ISF rms "
+                 f"{result['gate_isf']['rms']:.3f} ({len(result['gate_isf']['amplitudes'])} "
+                 f"harmonics), q_max {result['q_max_c'] * 1e12:.3f} pC, "
                  f"amplitude {result['amplitude_v'] * 1e3:.0f} mV in the transient and "
                  f"{result['model_amplitude_v'] * 1e3:.0f} mV in the model")
     return lines
@@ -506,6 +528,8 @@ def main(argv=None):
         print(f"worst setting, {mode.upper()}: {setting}")
 
     record = {f"{mode}_{setting}": as_json(result) for (mode, setting), result in results.items()}
+    record["corner"] = {name: os.environ.get(f"SIGNOFF_{name.upper()}") for name in
+                        ("corner", "vdd", "temp")}
     (Path(args.folder) / "model.json").write_text(json.dumps(record, indent=1, default=float))
     print(f"model: {len(results)} settings in {time.time() - started:.0f} s", file=sys.stderr)
     return 0

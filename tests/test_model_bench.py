@@ -9,7 +9,7 @@ import pytest
 
 from model import ModelError
 from model.amplitude import describing_conductance, phasor, steady_amplitude
-from model.bench import injections_text, tank_capacitance
+from model.bench import injections_text, series_of, tank_capacitance
 from model.isf import excess_phase
 from model.pair import (conduction, cycle_mean, cycle_phase, load_finger, pair_current,
                         tail_split)
@@ -244,3 +244,14 @@ def test_bench_without_its_inputs_fails(tmp_path):
                              "--modes", "hp,nokit"], cwd=ROOT, capture_output=True, text=True,
                             env=environment)
     assert result.returncode != 0 and "modes" in result.stderr
+
+
+def test_isf_series_takes_fewer_harmonics_where_phases_bunch():
+    phases = np.array([0.1, 0.11, 0.12, 0.13, 1.6, 1.61, 1.62, 1.63])
+    series = series_of(phases, -np.sin(phases))
+    assert 1 <= len(series.amplitudes) < 5
+    assert series.amplitudes[0] == pytest.approx(1.0, rel=1e-6)
+    spread = np.pi * np.arange(8) / 8 + 0.1
+    assert len(series_of(spread, -np.sin(spread)).amplitudes) == 5
+    with pytest.raises(ModelError, match="do not spread"):
+        series_of(np.full(8, 0.3), np.ones(8))

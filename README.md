@@ -13,9 +13,11 @@ mode at about 40% of the core current.
 Every block is transistors. The core (tank, pair and tail) is drawn by
 layout/vco_core.py, checked by Magic, KLayout and netgen, and simulated as
 extracted in every bench. The VB generator and the buffer are still
-simulated on the schematic with estimated wire loads. The core of the
-phase-noise and amplitude model (model/, doc/model.rst) is checked on an ideal
-tank, and the model bench that feeds it from the drawn core is not built yet.
+simulated on the schematic with estimated wire loads. The phase-noise and
+amplitude model (model/, doc/model.rst) takes the impulse sensitivity, the
+device noise and the slow lines' sensitivities from its own runs of the
+extracted core at each corner. The IP has no clocked logic, so no RTL, logic
+bench, reset test, place-and-route flow or logic fault applies.
 
 ```
                   VDD (centre tap)
