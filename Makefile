@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= osc
 CORNER ?= tt
 
-.PHONY: all vco sim test check tables layout signoff startup-check crossings settling pushing slope bandswitch stress charge-check model-map plots clean
+.PHONY: all vco sim test check tables layout signoff startup-check crossings settling pushing slope bandswitch stress charge-check model-map plots figures clean
 
 all: tables check
 
@@ -42,6 +42,10 @@ startup-check:
 
 plots:
 	$(PYTHON) tools/plots.py --out doc/plots
+
+# the datasheet's table of figures over the corners, from the last sign-off run; RUN names it
+figures:
+	$(PYTHON) tools/figures.py --record doc/figures.rst --run "$(RUN)"
 
 clean:
 	rm -rf build

@@ -5,9 +5,12 @@ KAIVO is a dual-mode LC VCO for 1.70 to 2.20 GHz on SKY130. An NMOS
 cross-coupled pair drives a 3.0 nH tank through a capacitive tap of n = 1.4.
 A 3-bit MIM bank sets the band and AC-coupled inversion-mode varactors tune
 within it. HP and LP modes differ only in the tail current. Every figure on
-this page is from the schematic with estimated wire loads, as simulated by
-``signoff run signoff/kaivo.toml`` (the run named in the README's results
-table), unless a line says otherwise.
+this page is from ``signoff run signoff/kaivo.toml`` (the run named in the
+README's results table), which simulates the drawn core as extracted and the
+VB generator and buffer on their schematics with estimated wire loads, unless a
+line says otherwise. Phase-noise figures come from the model and are
+estimates. KAIVO has no clocked logic, so no RTL, logic bench, reset test,
+place-and-route flow or logic fault applies to it.
 
 Pins
 ----
@@ -141,6 +144,28 @@ simulated figure.
      - 2.20 mA
      - 5.26 mA
 
+Modes
+-----
+
+HP and LP share the tank, the pair and VB, and differ only in the tail
+current. At tt the whole IP draws at most 6.58 mA in HP and 3.25 mA in LP
+over the bands and VTUNE (coverage bench), with the buffer and bias. The
+swing settles within 10% of its final value at most 16.6 ns after an HP edge
+over the corners (modeswitch bench, band 7, VTUNE 0.2 V).
+
+.. image:: plots/modeswitch_tt.png
+
+The frequency steps at a mode change, because the varactor's effective
+capacitance depends on the swing. At band 0, VTUNE 0.2 V, where the step is
+largest, HP runs 27 to 47 MHz above LP over the corners (modeswitch bench,
+f_step_mhz). The step is below the smallest band overlap (79 MHz), so the
+band stays usable, but a channel within the step of a band's edge may need
+the other band after the change. A PLL must be allowed to re-acquire after
+every mode change, and should re-run its band selection where the channel
+lies near a band's edge. The tail current also pushes the frequency: -14 to
+-15 MHz/mA in HP and +5 to +14 MHz/mA in LP at band 4, VTUNE 0.9 V, for a 10%
+step of the tail (``make pushing``, doc/pushing.rst).
+
 Tuning
 ------
 
@@ -154,7 +179,10 @@ bb1b80c (ff_cold, HP).
 
 The slope of every band in 0.1 V steps is recorded by ``make slope``
 (doc/slope.rst, run at commit 6425530 on the drawn core as extracted). It
-peaks in band 0 between VTUNE 0.5 and 0.9 V.
+peaks in band 0 between VTUNE 0.5 and 0.9 V. The plot is drawn from that
+record by tools/plots.py.
+
+.. image:: plots/slope_tt.png
 
 .. list-table:: Largest tuning slope
    :header-rows: 1
@@ -284,11 +312,82 @@ tools/layout_plot.py.
 Phase noise
 -----------
 
-The phase-noise model is not built yet, so this datasheet gives no
-phase-noise figure. The varactor bias adds frequency noise as VTUNE would.
-Its density at 1 MHz, common to both varactors, is an estimate from .noise
-(bench vbias_noise, row bias_noise). Its largest value over the corners is
-1.96 nV/sqrt(Hz) at ff_cold, which at 750 MHz/V is -120 dBc/Hz. The steepest
-tuning slope, 700 MHz/V in band 0 in LP between VTUNE 0.4 and 0.5 V, was
-read from a sweep of the startup deck at tt in 0.1 V steps outside CI,
-before the bias resistors went from 5 to 3 kOhm.
+The phase noise comes from the model (doc/model.rst), run by the model bench
+at every corner in both modes from the drawn core as extracted. Each mode is
+taken at the top of the range (band 0, VTUNE 1.6 V) and where the slow lines'
+terms are largest (band 0, VTUNE 0.4 V), and the higher estimate is given.
+Every figure is an estimate, since ngspice has no periodic noise analysis.
+The figures below are those of single-corner runs of the model bench at
+commit f33ce42 (``signoff sim signoff/kaivo.toml model --corner CORNER``),
+the same decks that the sign-off run uses.
+
+.. list-table:: Phase noise at 1 MHz (estimates)
+   :header-rows: 1
+
+   * - Corner
+     - HP (dBc/Hz)
+     - LP (dBc/Hz)
+     - LP less HP (dB)
+     - Model amplitude against the transient
+   * - tt
+     - -115.6
+     - -112.8
+     - 2.8
+     - 10.1%
+   * - ss_hot
+     - -117.3
+     - -112.7
+     - 4.6
+     - 11.6%
+   * - ss_cold
+     - -116.3
+     - -113.0
+     - 3.3
+     - 11.4%
+   * - ff_cold
+     - -112.9
+     - -111.0
+     - 1.9
+     - 3.9%
+
+The specification's limits are -110 dBc/Hz in HP and -100 dBc/Hz in LP at the
+worst corner, which is ff_cold in both modes. The stretch figure of
+-116 dBc/Hz in HP is reached at ss_hot and ss_cold only, and the modes differ
+by 1.9 to 4.6 dB against the 12 dB stretch figure. At the setting where the
+slow lines are largest they set a large part of both modes' noise, so HP's
+larger swing gains little. At ff_cold in HP the varactor bias (VREF and the
+bias resistors through 900 MHz/V) gives -116.7 dBc/Hz, the tail's noise near
+2 f0 -119.3 dBc/Hz, each side of the pair -122 dBc/Hz and VB -124.6 dBc/Hz.
+The inductor's loss alone gives -128.3 dBc/Hz.
+
+.. image:: plots/phase_noise.png
+
+The plot gives the estimate from 100 kHz to 10 MHz, with the five largest
+terms at 1 MHz, at the setting that sets each mode's figure. Below 1 MHz the
+slow lines rise far faster than the white terms, because the varactor
+reference's noise is filtered only above about 80 kHz and its flicker adds to
+it, so they meet the rest at 640 kHz (HP) and 210 kHz (LP, at the top of the
+range) at tt, and at 990 kHz (HP) and 800 kHz (LP) at ff_cold. Below that a
+PLL's loop must take over, and its bandwidth should reach those offsets.
+
+The VTUNE filter's 1 kOhm belongs to the PLL and is given beside the figures,
+not in them: -120.2 dBc/Hz (HP) and -118.0 dBc/Hz (LP) at 1 MHz at tt, and
+-118.1 and -115.2 dBc/Hz at ff_cold, at VTUNE 0.4 V. At the top of the range
+it is below -150 dBc/Hz.
+
+The figures of merit of the reference design's paper ("Multi-Standard/
+Multi-Band Adaptive Voltage-Controlled Oscillator", section III) are
+FOM1 = -L + 20 log(f0 / 1 MHz) - 10 log(VCC I_TAIL / 1 mW) and
+FOM2 = FOM1 - 20 log(f0 / tuning range). The paper gives 178 and 167 for its
+bipolar VCO, measured at 3 V. With the pair's current at the bias point and
+a 500 MHz range, KAIVO's estimates are FOM1 173.0 (HP) and 175.5 (LP) with
+FOM2 160.2 and 162.6 at tt, and 170.7 and 173.1 with 157.9 and 160.2 at
+ff_cold (printed by tools/plots.py).
+
+The describing function's amplitude agrees with the transient within 12% at
+the bench's settings. ``make model-map`` (doc/model_map.rst) reads it 15 to
+24% under the transient in HP in the lower bands, which is open in the
+pending list. The same record gives the whole model at every band: band 0 is
+the worst band at tt and ff_cold.
+
+.. include:: figures.rst

@@ -55,7 +55,8 @@ PASS for signoff/kaivo_core.toml. Each coverage point starts from the operating
 point with EN high and is read over the last 15 ns of 40 ns (doc/failures.rst,
 Gate stress with VB settled). The seeds are fixed, so a rerun reproduces the
 figures. Every figure below comes from the extracted core, except tail_noise
-(the tail's schematic).
+(the tail's schematic) and the model's rows, which are estimates of the
+model from its own runs of the extracted core.
 
 | Row | Limit | Figure at tt | Worst over corners | Status |
 |---|---|---|---|---|
@@ -71,11 +72,11 @@ figures. Every figure below comes from the extracted core, except tail_noise
 | swing_low_mismatch | at least 150 mV | 301 (tt hp=0 sample 1) | 278 (tt hp=0 sample 5) | met |
 | current_high | at most 10 mA | 6.58 (tt hp=1) | | met |
 | current_low | at most 3.5 mA | 3.25 (tt hp=0) | | met |
-| pn_high | at most -110 dBc/Hz | not built | not built | pending (model) |
-| pn_low | at most -100 dBc/Hz | not built | not built | pending (model) |
-| pn_high_stretch | at most -116 dBc/Hz | not built | not built | pending (model) |
-| pn_range_stretch | at least 12 dB | not built | not built | pending (model) |
-| model_amplitude | at most 15 % | not built | not built | pending (model) |
+| pn_high | at most -110 dBc/Hz | -115.6 (tt) | -112.9 (ff_cold) | met (model estimate) |
+| pn_low | at most -100 dBc/Hz | -112.8 (tt) | -111.0 (ff_cold) | met (model estimate) |
+| pn_high_stretch | at most -116 dBc/Hz | -115.6 (tt) | -112.9 (ff_cold) | missed (stretch, printed) |
+| pn_range_stretch | at least 12 dB | 2.8 (tt) | 1.9 (ff_cold) | missed (stretch, printed) |
+| model_amplitude | at most 15 % | 10.1 (tt) | 11.6 (ss_hot) | met at the bench's settings (see model_amplitude_bands in signoff/pending) |
 | wake_drift | at most 2 MHz | 0.118 (tt hp=0) | 0.846 (ff_cold hp=1) | met (but see settling_frequency in signoff/pending) |
 | bias_noise | at most 3 nV/sqrt(Hz) | 2.061 (tt) | 2.411 (ff_cold) | met |
 | tail_noise | at most 0.2 nA/sqrt(Hz) | 0.113 (tt hp=1) | 0.127 (ff_cold hp=1) | met (schematic) |
@@ -86,10 +87,10 @@ figures. Every figure below comes from the extracted core, except tail_noise
 | core_top (drawn core) | at least 2200 MHz | 2341 (tt hp=0) | 2248 (ss_hot hp=0) | met |
 
 The drawn core measures 263 by 424 um (111,553 um2); its picture is in the
-datasheet. Phase noise waits for the model bench, and stands in signoff/pending
-with the other open items: the settling record at the solver tolerance that
-keeps the varactor's charge, the band bank's turn-on in LP and the ripple on
-the band switches' gate lines.
+datasheet, with the phase noise against offset and its breakdown. Still open
+in signoff/pending: the model's amplitude in the lower bands, the settling
+record at the solver tolerance that keeps the varactor's charge, the band
+bank's turn-on in LP and the ripple on the band switches' gate lines.
 
 ## Use
 
@@ -119,8 +120,11 @@ frequency for five time constants of the gate line after EN and HP edges,
 slope` records the tuning slope of every band, `make bandswitch` records
 band changes while the VCO runs, `make stress` records the peak voltages of
 every device at 1.98 V, `make charge-check` records how the solver
-tolerance keeps the varactor branch's charge in long transients, and `make
-plots` redraws the datasheet plots from the last sign-off run. `.ci/run` installs the tools,
+tolerance keeps the varactor branch's charge in long transients, `make
+model-map` runs the phase-noise model over VTUNE at bands 0 and 7 and over
+every band at tt and ff_cold, and `make plots` redraws the datasheet plots
+from the last sign-off run and `make figures` its table of figures over the
+corners. `.ci/run` installs the tools,
 builds the tables and runs `make check` from a clean clone, and prints its
 wall and CPU time.
 
