@@ -47,16 +47,17 @@ row asks. Every whole-circuit bench simulates the drawn core as extracted
 (capacitance only, fingers merged), with the VB generator and the buffer on
 their schematics and estimated wire loads; tail_noise simulates the tail's
 schematic alone. The figures are those of `.ci/run` on a clean clone of
-commit e3e6aa6 on 2026-12-24 with an empty HOME (1487 s wall and 166 core-minutes
-of CPU on 8 cores, part of it beside two other simulations), which gave the same
-figures as the run of commit bb1b80c before it. Its verdict was SIGNOFF OPEN for signoff/kaivo.toml
-(only the model's rows, which stand in signoff/pending, were open) and SIGNOFF
-PASS for signoff/kaivo_core.toml. Each coverage point starts from the operating
+commit 39f6eb2 on 2026-12-25 with an empty HOME (770 s wall and 76 core-minutes
+of CPU on 8 cores). Its verdict was SIGNOFF PASS for signoff/kaivo.toml, with
+the stretch rows printed and missed, and SIGNOFF PASS for signoff/kaivo_core.toml. Each coverage point starts from the operating
 point with EN high and is read over the last 15 ns of 40 ns (doc/failures.rst,
 Gate stress with VB settled). The seeds are fixed, so a rerun reproduces the
 figures. Every figure below comes from the extracted core, except tail_noise
 (the tail's schematic) and the model's rows, which are estimates of the
-model from its own runs of the extracted core.
+model from its own runs of the extracted core. signoff's report words every
+row of this configuration as met on the schematic, because its kind (models)
+judges schematics, although each deck's netlist holds the extracted vco_core;
+the sources named here are the ones simulated.
 
 | Row | Limit | Figure at tt | Worst over corners | Status |
 |---|---|---|---|---|
