@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= osc
 CORNER ?= tt
 
-.PHONY: all vco sim test check tables layout signoff startup-check crossings settling pushing slope bandswitch stress charge-check model-map plots figures clean
+.PHONY: all vco sim test check tables layout signoff startup-check crossings settling pushing slope bandswitch stress charge-check settling-short model-map plots figures clean
 
 all: tables check
 
@@ -55,6 +55,10 @@ crossings:
 
 settling:
 	$(PYTHON) tools/settling.py --record doc/settling.rst --plot doc/plots/settling_tt.png
+
+# 4 us after each edge and a bound for the rest, about 30 cpu minutes a case on 4 cores
+settling-short:
+	$(PYTHON) tools/settling.py --span 4e-6 --bound --record doc/settling.rst --plot doc/plots/settling_tt.png
 
 pushing:
 	$(PYTHON) tools/pushing.py --record doc/pushing.rst

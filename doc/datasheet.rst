@@ -284,14 +284,48 @@ through 400 kOhm. The startup bench prints the change of frequency from
 130-150 ns after EN to its last 30 ns (f_drift_mhz, row wake_drift, at most
 2 MHz).
 
-A 4 us run of the settling bench after EN rises in HP (tt, band 7, VTUNE
-0.2 V, drawn core as extracted, 7 ps, RELTOL 1e-4) shows VREF 10 mV under
-VREFS at 150 ns and back at VREFS by 3.9 us, VCAS 22 mV low at 150 ns and
-within 1 mV after about 3 us, and the gate line within 0.3 mV throughout.
-The frequency is 1.3 MHz above its value at the end of the run at 150 ns,
-and within 1 MHz of it after about 270 ns. The full record over five time constants of the gate
-line (``make settling``, about 5.3 CPU hours a case) has not been run at this
-tolerance and is open in the pending list. An earlier record at the default
+After each edge the settling bench runs 4 us (``make settling-short``,
+doc/settling.rst, tt, band 7, VTUNE 0.2 V, drawn core as extracted, 7 ps,
+RELTOL 1e-4, at commit 6b21ccd with the tools of this change). The table
+gives the time from the edge until the swing stays within 10% and the
+frequency within 1 MHz of their values over the last 400 ns of the record.
+
+.. list-table:: Settling after an edge
+   :header-rows: 1
+
+   * - Edge
+     - Swing within 10%
+     - Frequency within 1 MHz
+     - Frequency still to come, at most
+   * - EN rises, HP
+     - 60 ns
+     - 260 ns
+     - 0.14 MHz
+   * - EN rises, LP
+     - 60 ns
+     - 60 ns
+     - 0.09 MHz
+   * - HP falls
+     - 0 ns
+     - 60 ns
+     - 0.08 MHz
+   * - HP rises
+     - 60 ns
+     - 60 ns
+     - 0.14 MHz
+
+The last column bounds what happens after the record: each slow line's
+deviation from the level that it settles to (VREF from VREFS, the mirror's
+gate line from the reference's gate, the change of VCAS over the last 400 ns)
+times its static sensitivity from the model bench's slow-line runs at the
+same setting, summed. It is a bound, not a simulated figure. At 150 ns VREF
+is 9 mV under its settled level after EN rises in HP, and the frequency
+1.3 MHz above its settled value. A PLL that starts to lock 150 ns after EN
+therefore sees the frequency move by up to about 1.4 MHz while VREF
+recovers, most of it within the first 300 ns. The full record over five time
+constants of the gate line (``make settling``, 43 us a case, about 5.3 CPU
+hours a case at this tolerance) has not been run, because it does not fit a
+session, and the bound stands in for it. An earlier record at the default
 tolerance showed a 6 MHz drift, which was charge lost by the simulator, not
 the circuit (doc/charge_check.rst).
 

@@ -236,10 +236,12 @@ held by a row of the project's configuration or recorded by a make target.
        frequency against their settled values. Its first run, at the
        default solver tolerance, read a 6 MHz frequency drift after HP
        rose that was charge lost by the transient on VREF, not the
-       circuit's. The bench now runs at 7 ps and RELTOL 1e-4, and the
-       record is to be rerun.
-     - ``make settling``, ``make charge-check`` (doc/charge_check.rst);
-       pending settling_frequency.
+       circuit's. The bench now runs at 7 ps and RELTOL 1e-4. The
+       records run 4 us after each edge and a bound covers the rest (case
+       V5): swing within 10% after at most 60 ns, frequency within 1 MHz
+       after 60 to 260 ns, at most 0.14 MHz still to come.
+     - ``make settling-short`` (doc/settling.rst), ``make charge-check``
+       (doc/charge_check.rst).
    * - P1
      - high
      - Staggered varactor references cannot sit above VDD - abs(Vtp), so
@@ -327,8 +329,12 @@ steps, the tail noise deck at other settings and start-up at other settings.
      - low
      - The D8 frequency record over five time constants costs about 5.3 CPU
        hours a case.
-     - Open.
-     - pending settling_frequency.
+     - 4 us records after EN rises in both modes and after HP rises and
+       falls, closed by a bound from each slow line's remaining deviation
+       times its static sensitivity (at most 0.14 MHz). The frequency is
+       within 1 MHz of its 4 us value 60 to 260 ns after the edge.
+     - ``make settling-short`` (doc/settling.rst); the datasheet's settling
+       table. The 43 us record (``make settling``) was not run.
    * - V6
      - low
      - A band change in LP at ss_hot stops the oscillation for about 180 ns.

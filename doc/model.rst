@@ -232,7 +232,10 @@ its breakdown and sensitivities, and writes model.json in its run folder for
 tools/plots.py. It exits non-zero when a run fails, a file is missing or
 garbled, or a figure cannot be formed. With ``--at band=B --at vtune=V``
 signoff sim runs it at that setting alone, and ``--at slow=1`` gives the slow
-lines alone, which ``make model-map`` uses.
+lines alone, which ``make model-map`` uses. The slow-line runs also step the
+mirror's gate line (0.1 uA into VBN) and VCAS (0.5 uA), about 10 mV each, for
+the settling bound of ``make settling-short``. Their noise is in the tail
+current's, so they carry no term of their own.
 
 Limits
 ------

@@ -42,6 +42,9 @@ CARRIER = 50
 STEPS = {"tail": {"itail": 10e-6}, "vb": {"ivb": 10e-6}, "vref": {"ivref": 25e-9},
          "vtune": {}}
 VTUNE_STEP = 0.01
+# the mirror's gate line and the cascode line carry no noise term of their own (their noise
+# is in the tail current's), so their steps, about 10 mv each, run with the slow lines alone
+GATE_LINE_STEPS = {"vbn": {"ivbn": 0.1e-6}, "vcas": {"ivcas": 0.5e-6}}
 
 # transients: 35 ns from the operating point, read over the last 10 ns
 SETTLED = 35e-9
@@ -141,8 +144,7 @@ def settled(t, columns, end=SETTLED):
         "f": waveform.frequency(t, vtank, start, end),
         "amplitude": fundamental_amplitude(t, vtank, start, end),
         "gate": fundamental_amplitude(t, columns["vgn"] - columns["vgp"], start, end),
-        "vb": float(np.mean(columns["vb"][window])),
-        "vcm": float(np.mean(columns["vcm"][window])),
+        **{line: float(np.mean(columns[line][window])) for line in ("vb", "vcm", "vbn", "vcas")},
     }
 
 
@@ -239,6 +241,9 @@ def slow_lines(folder, roles, base, steps):
         "vref": (steps["vref"]["f"] - base["f"]) / (steps["vref"]["vcm"] - base["vcm"]),
         "vtune": (steps["vtune"]["f"] - base["f"]) / VTUNE_STEP,
     }
+    for line in GATE_LINE_STEPS:
+        if line in steps:
+            sensitivity[line] = (steps[line]["f"] - base["f"]) / (steps[line][line] - base[line])
     lines = {}
     for name, table, key in (("tail current", "noise_tail.raw", "tail"),
                              ("vb", "noise_vb.raw", "vb"),
@@ -304,9 +309,10 @@ def evaluate(folder, design, roles, finger, fingers, hp, band, vtune, workers, s
     marks, injections = injection_plan(t, columns["vtank"], SHARE * q_max)
 
     # static steps, charge injections and driven tanks, each its own run
+    steps = {**STEPS, **(GATE_LINE_STEPS if slow_only else {})}
     jobs = {name: (folder / f"step_{name}", {**parameters, **step} if name != "vtune"
                    else {**parameters, "vtune": vtune + VTUNE_STEP}, SETTLED, ())
-            for name, step in STEPS.items()}
+            for name, step in steps.items()}
     if not slow_only:
         jobs["isf"] = (folder / "isf", parameters, injections[-1][1] + SPACING, injections)
     drives = [] if slow_only else [share * base["amplitude"] for share in DRIVES]
@@ -319,7 +325,7 @@ def evaluate(folder, design, roles, finger, fingers, hp, band, vtune, workers, s
         losses = [future.result() for future in losses]
 
     sensitivity, lines = slow_lines(folder, roles, base,
-                                    {name: settled(*results[name]) for name in STEPS})
+                                    {name: settled(*results[name]) for name in steps})
     result = {
         "band": band, "vtune": vtune, "f_hz": base["f"], "amplitude_v": base["amplitude"],
         "tail_current_a": bias["current"], "sensitivity": sensitivity,
@@ -461,8 +467,9 @@ def print_slow(results):
         slow = sum(value for name, value in result["slow"].items() if name != "vtune filter")
         report(f"slow_{mode}_dbc", dbc(slow))
         report(f"vtune_filter_{mode}_dbc", dbc(result["slow"]["vtune filter"]))
-        report(f"k_vtune_{mode}_mhz_v", result["sensitivity"]["vtune"] / 1e6)
         report(f"k_tail_{mode}_mhz_ma", result["sensitivity"]["tail"] / 1e9)
+        for line in ("vtune", "vref", "vb", *GATE_LINE_STEPS):
+            report(f"k_{line}_{mode}_mhz_v", result["sensitivity"][line] / 1e6)
 
 
 def main(argv=None):

@@ -13,8 +13,8 @@ import numpy as np
 from kaivo.netlist import logical_lines
 from model import ModelError
 
-CORE_NETS = ("tail", "vref", "gp", "gn", "vcp", "vcn")
-TOP_NETS = CORE_NETS + ("vb",)
+CORE_NETS = ("tail", "vref", "gp", "gn", "vcp", "vcn", "vcas")
+TOP_NETS = CORE_NETS + ("vb", "vbn")
 INDUCTOR = "xind tankp_l tankn vdd inductor"
 CENTRE_TAP = "xind tankp_l tankn ctap inductor\nvctap vdd ctap 0\nhctap pctap 0 vctap 1"
 

@@ -42,11 +42,11 @@ def test_ports_are_added_through_the_hierarchy():
 def test_project_netlists_take_the_probes():
     fixture = (ROOT / "benches" / "fixture.sp").read_text()
     top = (ROOT / "cells" / "kaivo_vco.sp").read_text()
-    core = ".subckt vco_core a\nx1 tail vref gp gn vcp vcn r\n.ends\n"
+    core = ".subckt vco_core a\nx1 tail vref gp gn vcp vcn vcas r\n.ends\n"
     _, top, fixture = probed(core, top, fixture)
-    assert "ptail pvref pgp pgn pvcp pvcn pvb kaivo_vco" in fixture
+    assert "ptail pvref pgp pgn pvcp pvcn pvcas pvb pvbn kaivo_vco" in fixture
     assert "vctap vdd ctap 0" in fixture and "xind tankp_l tankn ctap inductor" in fixture
-    assert "tail vref gp gn vcp vcn vb\n" in top
+    assert "tail vref gp gn vcp vcn vcas vb vbn\n" in top
     with pytest.raises(ModelError, match="'xind tankp_l tankn vdd inductor' is on 0 lines"):
         probed(core, (ROOT / "cells" / "kaivo_vco.sp").read_text(), fixture)
 
