@@ -286,7 +286,7 @@ through 400 kOhm. The startup bench prints the change of frequency from
 
 After each edge the settling bench runs 4 us (``make settling-short``,
 doc/settling.rst, tt, band 7, VTUNE 0.2 V, drawn core as extracted, 7 ps,
-RELTOL 1e-4, at commit 6b21ccd with the tools of this change). The table
+RELTOL 1e-4, runs at commit 81f9a5c). The table
 gives the time from the edge until the swing stays within 10% and the
 frequency within 1 MHz of their values over the last 400 ns of the record.
 
