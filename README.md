@@ -49,7 +49,9 @@ their schematics and estimated wire loads; tail_noise simulates the tail's
 schematic alone. The figures are those of `.ci/run` on a clean clone of
 commit 39f6eb2 on 2026-12-25 with an empty HOME (770 s wall and 76 core-minutes
 of CPU on 8 cores). Its verdict was SIGNOFF PASS for signoff/kaivo.toml, with
-the stretch rows printed and missed, and SIGNOFF PASS for signoff/kaivo_core.toml. Each coverage point starts from the operating
+the stretch rows printed and missed, and SIGNOFF PASS for signoff/kaivo_core.toml.
+`signoff run --release` on the same clone gave SIGNOFF PASS for both
+configurations. Each coverage point starts from the operating
 point with EN high and is read over the last 15 ns of 40 ns (doc/failures.rst,
 Gate stress with VB settled). The seeds are fixed, so a rerun reproduces the
 figures. Every figure below comes from the extracted core, except tail_noise
