@@ -63,7 +63,7 @@ settling-short:
 pushing:
 	$(PYTHON) tools/pushing.py --record doc/pushing.rst
 
-# 24 runs, about 40 minutes on 3 cores
+# 32 runs of 640 ns, about an hour on 3 cores
 bandswitch:
 	$(PYTHON) tools/bandswitch.py --record doc/bandswitch.rst
 
