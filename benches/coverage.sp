@@ -31,11 +31,24 @@ destroy all
 
 save v(outp) v(outn) v(tankp) v(tankn) i(vdd) v(vdd) v(vtune)
 save v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.tail) v(xdut.xcore.vcp) v(xdut.xcore.vcn)
-save v(xdut.xcore.xtank_p0p) v(xdut.xcore.xtank_p0n) v(xdut.xcore.xtank_sw0)
-save v(xdut.xcore.xtank_p1p) v(xdut.xcore.xtank_p1n) v(xdut.xcore.xtank_sw1)
-save v(xdut.xcore.xtank_p2p) v(xdut.xcore.xtank_p2n) v(xdut.xcore.xtank_sw2)
+save v(xdut.xcore.xtank_p0p) v(xdut.xcore.xtank_p0n) v(xdut.xcore.xtank_gate0)
+save v(xdut.xcore.xtank_p1p) v(xdut.xcore.xtank_p1n) v(xdut.xcore.xtank_gate1)
+save v(xdut.xcore.xtank_p2p) v(xdut.xcore.xtank_p2n) v(xdut.xcore.xtank_gate2)
+save v(xdut.xcore.xtank_band0_n) v(xdut.xcore.xtank_band1_n) v(xdut.xcore.xtank_band2_n)
+save v(xdut.xcore.xtank_sw0) v(xdut.xcore.xtank_sw1) v(xdut.xcore.xtank_sw2)
+save v(xdut.xcore.vcas) v(xdut.xcore.vplate)
+save v(xdut.xcore.xtail_glb) v(xdut.xcore.xtail_en_on) v(xdut.xcore.xtail_en_n)
+save v(xdut.xcore.xtail_gl1) v(xdut.xcore.xtail_lp1_on) v(xdut.xcore.xtail_lp1_n)
+save v(xdut.xcore.xtail_gl2) v(xdut.xcore.xtail_lp2_on) v(xdut.xcore.xtail_lp2_n)
+save v(xdut.xcore.xtail_ghb) v(xdut.xcore.xtail_hp_on) v(xdut.xcore.xtail_hp_n)
+save v(xdut.xcore.xtail_gh1) v(xdut.xcore.xtail_hp1_on) v(xdut.xcore.xtail_hp1_n)
+save v(xdut.xcore.xtail_gh2) v(xdut.xcore.xtail_hp2_on) v(xdut.xcore.xtail_hp2_n)
 save v(xdut.xbuf.source_p) v(xdut.xbuf.source_n)
 save v(xdut.xcore.xtail_mlb) v(xdut.xcore.xtail_mhb)
+
+* each cascode gate line and the enable pair that switches it
+set lines = ( glb gl1 gl2 ghb gh1 gh2 )
+set enables = ( en lp1 lp2 hp hp1 hp2 )
 foreach code 0 1 2 3 4 5 6 7
   foreach tune 0.2 0.9 1.6
     alterparam band = $code
@@ -68,18 +81,47 @@ foreach code 0 1 2 3 4 5 6 7
     let stress = (stress+s+abs(stress-s))/2
     let s = abs(v(vtune)-v(xdut.xcore.vcn))
     let stress = (stress+s+abs(stress-s))/2
-    let s = abs(v(xdut.xcore.xtank_sw0)-v(xdut.xcore.xtank_p0p))
-    let stress = (stress+s+abs(stress-s))/2
-    let s = abs(v(xdut.xcore.xtank_sw0)-v(xdut.xcore.xtank_p0n))
-    let stress = (stress+s+abs(stress-s))/2
-    let s = abs(v(xdut.xcore.xtank_sw1)-v(xdut.xcore.xtank_p1p))
-    let stress = (stress+s+abs(stress-s))/2
-    let s = abs(v(xdut.xcore.xtank_sw1)-v(xdut.xcore.xtank_p1n))
-    let stress = (stress+s+abs(stress-s))/2
-    let s = abs(v(xdut.xcore.xtank_sw2)-v(xdut.xcore.xtank_p2p))
-    let stress = (stress+s+abs(stress-s))/2
-    let s = abs(v(xdut.xcore.xtank_sw2)-v(xdut.xcore.xtank_p2n))
-    let stress = (stress+s+abs(stress-s))/2
+
+    * bank switches against their plates, and the last stage of each band driver: its input
+    * and output against the rails and each other
+    foreach bit 0 1 2
+      let s = abs(v(xdut.xcore.xtank_gate{$bit})-v(xdut.xcore.xtank_p{$bit}p))
+      let stress = (stress+s+abs(stress-s))/2
+      let s = abs(v(xdut.xcore.xtank_gate{$bit})-v(xdut.xcore.xtank_p{$bit}n))
+      let stress = (stress+s+abs(stress-s))/2
+      let s = abs(v(xdut.xcore.xtank_band{$bit}_n)-v(vdd))
+      let stress = (stress+s+abs(stress-s))/2
+      let s = abs(v(xdut.xcore.xtank_band{$bit}_n))
+      let stress = (stress+s+abs(stress-s))/2
+      let s = abs(v(xdut.xcore.xtank_sw{$bit})-v(vdd))
+      let stress = (stress+s+abs(stress-s))/2
+      let s = abs(v(xdut.xcore.xtank_sw{$bit}))
+      let stress = (stress+s+abs(stress-s))/2
+      let s = abs(v(xdut.xcore.xtank_band{$bit}_n)-v(xdut.xcore.xtank_sw{$bit}))
+      let stress = (stress+s+abs(stress-s))/2
+    end
+
+    * cascode gate lines against vcas and the rails, and each switch's gate against the
+    * line and its other terminal: vcas for the on pair, vplate for the off nfet
+    foreach k 1 2 3 4 5 6
+      let s = abs(v(xdut.xcore.xtail_{$lines[$k]})-v(xdut.xcore.vcas))
+      let stress = (stress+s+abs(stress-s))/2
+      let s = abs(v(xdut.xcore.xtail_{$lines[$k]})-v(vdd))
+      let stress = (stress+s+abs(stress-s))/2
+      let s = abs(v(xdut.xcore.xtail_{$lines[$k]}))
+      let stress = (stress+s+abs(stress-s))/2
+      let s = abs(v(xdut.xcore.xtail_{$enables[$k]}_on)-v(xdut.xcore.xtail_{$lines[$k]}))
+      let stress = (stress+s+abs(stress-s))/2
+      let s = abs(v(xdut.xcore.xtail_{$enables[$k]}_n)-v(xdut.xcore.xtail_{$lines[$k]}))
+      let stress = (stress+s+abs(stress-s))/2
+      let s = abs(v(xdut.xcore.xtail_{$enables[$k]}_on)-v(xdut.xcore.vcas))
+      let stress = (stress+s+abs(stress-s))/2
+      let s = abs(v(xdut.xcore.xtail_{$enables[$k]}_n)-v(xdut.xcore.vcas))
+      let stress = (stress+s+abs(stress-s))/2
+      let s = abs(v(xdut.xcore.xtail_{$enables[$k]}_n)-v(xdut.xcore.vplate))
+      let stress = (stress+s+abs(stress-s))/2
+    end
+
     let s = abs(v(tankp)-v(xdut.xbuf.source_p))
     let stress = (stress+s+abs(stress-s))/2
     let s = abs(v(tankn)-v(xdut.xbuf.source_n))

@@ -62,26 +62,29 @@ xih1 hp1_n hp1_on vdd vss drv_inv
 xnh2 hp_on band2 hp2_n vdd vss drv_nand2
 xih2 hp2_n hp2_on vdd vss drv_inv
 
-* cascode gate switches, vcas when on and ground when off. the pfet is needed because an
-* nfet alone passes no more than about 0.9 v at ss_cold and 1.62 v
+* cascode gate switches, vcas when on and vplate when off. the pfet is needed because an
+* nfet alone passes no more than about 0.9 v at ss_cold and 1.62 v. an off line ripples by
+* about 30 mv at 2 f0 through its cascodes' gate-drain capacitance, which took the off
+* switches over 1.98 v when the line sat at vss. vplate (0.13 v at ff_cold) leaves them
+* near 1.87 v and still holds the cascodes off
 xplb vcas en_on glb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xqlb vcas en_n glb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnlb glb en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnlb glb en_n vplate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpl1 vcas lp1_on gl1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xql1 vcas lp1_n gl1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnl1g gl1 lp1_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnl1g gl1 lp1_n vplate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpl2 vcas lp2_on gl2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xql2 vcas lp2_n gl2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnl2g gl2 lp2_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnl2g gl2 lp2_n vplate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xphb vcas hp_on ghb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xqhb vcas hp_n ghb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnhb ghb hp_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnhb ghb hp_n vplate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xph1 vcas hp1_on gh1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xqh1 vcas hp1_n gh1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnh1g gh1 hp1_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnh1g gh1 hp1_n vplate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xph2 vcas hp2_on gh2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xqh2 vcas hp2_n gh2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnh2g gh2 hp2_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnh2g gh2 hp2_n vplate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * kick compensation: a leg that turns on releases a third of its mirrors' channel charge
 * onto vbn, 0.75 pc (9 mv, 8% of the current) with every leg at en. each dummy has source

@@ -33,6 +33,19 @@ xdrv1b band1_n sw1 vdd vss drv_inv
 xdrv2a band2 band2_n vdd vss drv_inv
 xdrv2b band2_n sw2 vdd vss drv_inv
 
+* switch gates through res_high_po, so that an on gate rides its plates' 2 f0 common mode
+* (0.35 v pp) instead of pushing it into the driver. each resistor gives its switch's gate
+* (cgg 1.33 ff/um at 1.8 v, nfet_01v8_L0p15.csv: 0.19, 0.37 and 0.75 pf) about 14 ns
+xrg0 sw0 gate0 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrg1 sw1 gate1 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrg2 sw2 gate2 vss sky130_fd_pr__res_high_po w=0.35 l=20
+* driver outputs held by 1.27 pf a finger at vdd and 0.35 pf at 0 v (.ac of one finger at
+* tt) against the 2.4 to 9 ua of ripple that the resistors pass, which leaves about 0.1 mv
+* on a high output and 0.4 mv on a low one
+xcd0 vss sw0 vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 m=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcd1 vss sw1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 m=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcd2 vss sw2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 * plate bias: vplate (0.1 to 0.25 v) when on, so the gate at vdd stays within 1.98 v of
 * its plates at ff_cold, and about 1 v (the tail's cascode line) when off, so an off switch
 * sees neither a forward junction nor more than 1.98 v gate to drain. the pull-downs are
@@ -48,7 +61,7 @@ xpb2n pbias2 sw2 vplate vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 
 * with the plates at 0.25 v: 140 um a unit reads 9.2 ohm there, q 31
 xc0p tankp p0p sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52
 xc0n tankn p0n sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52
-xsw0 p0p sw0 p0n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=14 ad=1.45 as=1.66 pd=10.29 ps=11.76
+xsw0 p0p gate0 p0n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=14 ad=1.45 as=1.66 pd=10.29 ps=11.76
 xr0p p0p pbias0 vss sky130_fd_pr__res_high_po w=0.35 l=39
 xr0n p0n pbias0 vss sky130_fd_pr__res_high_po w=0.35 l=39
 
@@ -57,7 +70,7 @@ xc1pa tankp p1p sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52
 xc1pb tankp p1p sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52
 xc1na tankn p1n sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52
 xc1nb tankn p1n sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52
-xsw1 p1p sw1 p1n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=28 ad=1.45 as=1.55 pd=10.29 ps=11.03
+xsw1 p1p gate1 p1n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=28 ad=1.45 as=1.55 pd=10.29 ps=11.03
 xr1p p1p pbias1 vss sky130_fd_pr__res_high_po w=0.35 l=39
 xr1n p1n pbias1 vss sky130_fd_pr__res_high_po w=0.35 l=39
 
@@ -70,7 +83,7 @@ xc2na tankn p2n sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52
 xc2nb tankn p2n sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52
 xc2nc tankn p2n sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52
 xc2nd tankn p2n sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52
-xsw2 p2p sw2 p2n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=56 ad=1.45 as=1.5 pd=10.29 ps=10.66
+xsw2 p2p gate2 p2n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=56 ad=1.45 as=1.5 pd=10.29 ps=10.66
 xr2p p2p pbias2 vss sky130_fd_pr__res_high_po w=0.35 l=39
 xr2n p2n pbias2 vss sky130_fd_pr__res_high_po w=0.35 l=39
 .ends tank

@@ -16,6 +16,8 @@ SIZE = {
     "bank_unit": 16.52,
     "bank_switch": dict(w=10.0, l=0.15, m=(14, 28, 56)),
     "bank_resistor": dict(l=39.0, segments=5),
+    "gate_resistor": [dict(l=80.0, segments=5), dict(l=40.0, segments=3), dict(l=20.0, segments=1)],
+    "driver_cap": dict(w=20.0, l=8.0, fingers=(1, 1, 2)),
     "bias_resistor": dict(l=0.65, parallel=2),
     "varactor": dict(w=10.0, l=0.5, m=80, rows=2),
     "inv": dict(wp=1.68, wn=0.84, l=0.15),
@@ -730,10 +732,12 @@ TANK_TOP = 4.7
 TANK_EDGE = 122.0
 TANK_SW_LANES = (-1.25, -0.35, 0.55)
 TANK_BIAS_LANES = {-1: (-4.2, -5.1, -6.0), 1: (3.6, 4.5, 5.4)}
-TANK_TRACKS = ["sw0", "sw1", "sw2", "pbias0", "pbias1", "pbias2"]
+TANK_TRACKS = ["gate0", "gate1", "gate2", "pbias0", "pbias1", "pbias2"]
 TANK_TRACK_TOP = -61.2
 TANK_ROW_BIAS = -71.65
 TANK_ROW_BAND = -77.45
+TANK_RES = (-29.0, -94.5)
+TANK_CAP = (12.0, -95.1)
 TANK_RAILS = [("vplate", -99.0, 0.6), ("band0", -100.0, 0.6), ("band1", -101.0, 0.6), ("band2", -102.0, 0.6),
               ("vbank", -103.0, 0.6), ("vtune", -104.0, 0.6), ("vref", -105.0, 0.6),
               ("vdd", -106.2, 1.0), ("vss", -107.8, 1.4)]
@@ -755,7 +759,7 @@ def tank_switch(b, bit, m, y0):
     """bank switch on the axis, plate p on the left columns, plate n on the right"""
     size = SIZE["bank_switch"]
     w, l = size["w"], size["l"]
-    plate_p, plate_n, gate = f"p{bit}p", f"p{bit}n", f"sw{bit}"
+    plate_p, plate_n, gate = f"p{bit}p", f"p{bit}n", f"gate{bit}"
     gates = [(plate_p, "t", 0)] + [(gate, "t", 0)] * m + [(plate_p, "t", 0)]
     columns = [plate_p] + [plate_p if i % 2 == 0 else plate_n for i in range(m + 1)] + [plate_p]
     length = len(gates) * (l + SD) + SD
@@ -887,14 +891,14 @@ def tank_outer_side(b, s):
     b.label(net, "m4", s * sum(TANK_SPINE) / 2, TANK_TOP - 0.5)
 
 
-def tank_drivers(b, lanes):
-    """band drivers in one row and plate-bias inverters on vbank in a row above"""
+def tank_drivers(b, lanes, lines, risers):
+    """band drivers in one row and plate-bias inverters on vbank in a row above, each driver's
+    output and stage input dropped to its line below the rows"""
     inverter = build_drv_inv(labels=False)
     stage = build_drv_inv(labels=False, plate=True)
     size = SIZE["inv"]
     gate_y = TAP + 0.44 + size["wn"] + 0.31 + 0.165
     out_y = 3.5
-    risers = {}
     sources = []
 
     # band row: a0 b0 a1 b1 a2 b2
@@ -906,8 +910,8 @@ def tank_drivers(b, lanes):
         b.rect("m1", xa + 0.455, TANK_ROW_BAND + gate_y - 0.165, xb - 0.27,
                TANK_ROW_BAND + gate_y + 0.165)
         pin_drop(b, xa - 0.435, TANK_ROW_BAND + gate_y, rail_y(TANK_RAILS, f"band{k}"))
-        risers[f"sw{k}"] = [(xb + 0.585, TANK_ROW_BAND + out_y),
-                            (xb + 0.585, TANK_ROW_BIAS + gate_y)]
+        for y_pin in (TANK_ROW_BAND + out_y, TANK_ROW_BIAS + gate_y):
+            pin_drop(b, xb + 0.585, y_pin, lines[k])
 
         # plate bias stage, input over the band inverter's output
         xp = xb + 1.02
@@ -943,6 +947,36 @@ def tank_drivers(b, lanes):
     pin_drop(b, 4.2, TANK_ROW_BAND + TAP / 2, TANK_ROW_BIAS + TAP / 2, 0.8)
 
 
+def tank_gate_feed(b):
+    """gate resistors left of the drivers and driver capacitors right of them, joined by one
+    met2 line a driver that is also the capacitors' gate lane
+
+    Returns the line heights and the gate end of each resistor, keyed by its track.
+    """
+    size = SIZE["driver_cap"]
+    w, l = size["w"], size["l"]
+    x0, y0 = TANK_CAP
+    gates = [(f"sw{k}", "b", k) for k, count in enumerate(size["fingers"]) for _ in range(count)]
+    row = mos_row(b, x0, y0, w, l, gates)
+    lines = [lane_y(row, "b", k) for k in range(3)]
+    ring = tap_ring(b, x0 - 0.6, lines[-1] - 0.765, x0 + row["length"] + 0.6, y0 + w + 0.7)
+    for strip in row["strips"]:
+        b.rect("m1", strip[0], strip[1], strip[2], y0 + w + 0.75)
+    pin_drop(b, ring[2] - TAP / 2, y0 + 2.0, rail_y(TANK_RAILS, "vss"))
+
+    # resistors side by side, the driver end down to its line and the gate end up to its
+    # track, so that the switch gate's ripple stays off the lines
+    risers = {}
+    x, y_res = TANK_RES
+    for k, res in enumerate(SIZE["gate_resistor"]):
+        near, far = res_high_po(b, x, y_res, res["l"], res["segments"])
+        gate_line(b, row, f"sw{k}", "b", k, x, x0 + row["length"])
+        pin_drop(b, (near[0] + near[2]) / 2, (near[1] + near[3]) / 2, lines[k])
+        risers[f"gate{k}"] = [((far[0] + far[2]) / 2, (far[1] + far[3]) / 2)]
+        x += res["segments"] * RES_PITCH
+    return lines, risers
+
+
 def cmos_rows(wn, wp):
     """y of the n-tap rail of a logic cell, bottom and top"""
     ty0 = TAP + 0.44 + wn + 0.71 + 0.3 + wp + 0.44
@@ -958,11 +992,11 @@ def build_tank(labels=True):
         _, ring, gate_y = tank_switch(b, bit, sizes[bit], plan["switch"])
         rings.append(ring)
         lane = TANK_SW_LANES[bit]
-        track = TANK_TRACK_TOP - 0.8 * TANK_TRACKS.index(f"sw{bit}")
+        track = TANK_TRACK_TOP - 0.8 * TANK_TRACKS.index(f"gate{bit}")
         b.stack(lane - 0.25, gate_y - 0.25, lane + 0.25, gate_y + 0.25, "m2", "m3")
         b.rect("m3", lane - 0.25, track - 0.25, lane + 0.25, gate_y + 0.25)
         b.stack(lane - 0.25, track - 0.25, lane + 0.25, track + 0.25, "m2", "m3")
-        lanes[f"sw{bit}"].append(lane)
+        lanes[f"gate{bit}"].append(lane)
         for s in (-1, 1):
             tank_bank_side(b, s, bit, plan["units"], plan["y0"], plan["switch"])
             lanes[f"pbias{bit}"].append(TANK_BIAS_LANES[s][bit])
@@ -981,7 +1015,8 @@ def build_tank(labels=True):
                 rail_y(TANK_RAILS, "vss") + 0.4, "m2", "m3")
         tank_outer_side(b, s)
 
-    tank_drivers(b, lanes)
+    lines, risers = tank_gate_feed(b)
+    tank_drivers(b, lanes, lines, risers)
     rails(b, -TANK_EDGE, TANK_EDGE, TANK_RAILS)
     return b
 
@@ -1170,7 +1205,7 @@ def tail_enables(b, lanes, left):
         pins += [(net_a, x - 0.435, y + gate_nand), (net_b, x + 1.635, y + gate_nand),
                  (net_out, x + 0.585, y + p_nand)]
 
-    # switch pairs: on switch from vcas, off switch to vss, sharing the line node
+    # switch pairs: on switch from vcas, off switch to vplate, sharing the line node
     on, off = SIZE["switch_on"], SIZE["switch_off"]
     ys = TAIL_SWITCH_Y
     xs = [snap(TAIL_SWITCH_X - 2.6 * (p + 1)) for p in range(len(TAIL_SWITCHES))]
@@ -1196,16 +1231,20 @@ def tail_enables(b, lanes, left):
         pin_drop(b, bridge, middle, lane)
         b.rect("m2", TAIL_TG[0] + 1.0, lane - 0.2, left, lane + 0.2)
 
-        # vcas source down to the collector line, vss source down to the ring
+        # sources down to the vcas and vplate collector lines
         strip = row_on["strips"][0]
         b.rect("m1", strip[0], ys - 1.15, strip[2], strip[3])
         b.cuts("via1", 0.15, 0.17, strip[0] + 0.055, ys - 1.1, strip[2] - 0.055, ys - 0.7)
         strip = row_off["strips"][1]
-        b.rect("m1", strip[0], ys - 1.7, strip[2], strip[3])
+        b.rect("m1", strip[0], ys - 1.75, strip[2], strip[3])
+        b.cuts("via1", 0.15, 0.17, strip[0] + 0.055, ys - 1.7, strip[2] - 0.055, ys - 1.45)
     x_vcas = xs[-1] - 0.8
     b.rect("m2", x_vcas - 0.4, ys - 1.15, xs[0] + 0.3, ys - 0.65)
     drop(b, x_vcas, ys - 0.9, low("vcas"))
-    ring = tap_ring(b, x_vcas - 1.0, ys - 1.6, xs[0] + 2.35, ys + 3.8)
+    x_plate = xs[0] + 2.3
+    b.rect("m2", xs[-1] + 1.3, ys - 1.75, x_plate + 0.3, ys - 1.4)
+    drop(b, x_plate, ys - 1.575, low("vplate"), 0.4)
+    ring = tap_ring(b, x_vcas - 1.0, ys - 2.1, xs[0] + 2.95, ys + 3.8)
     pin_drop(b, ring[2] - TAP / 2, ys + 1.0, rail_y(TAIL_RAILS, "vss"))
 
     # every pin to its rail or its channel track
