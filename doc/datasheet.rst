@@ -70,7 +70,9 @@ Blocks
      - 4 pF coupling MIM and a pfet_01v8 varactor of 80 fingers of 10 um at
        L 0.5 um a side, 0.8 kOhm bias. Bank unit 0.56 pF, 1, 2 and 4 units a
        side, nfet_01v8 switches of 140, 280 and 560 um with their on-state
-       plates at VPLATE. 0.12 pF of padding a side.
+       plates at VPLATE, gates fed through 74, 37 and 19 kOhm from drivers
+       held by 1.27, 1.27 and 2.5 pF MOS capacitors. 0.12 pF of padding a
+       side.
    * - Core
      - cells/core.sp
      - nfet_01v8 pair of 30 fingers of 10 um at L 0.25 um. CB 3 pF, CA
@@ -79,7 +81,8 @@ Blocks
      - cells/tail.sp
      - cascoded reference diode (4 um by 1 um) fed by IREF, gate line filtered
        by 100 kOhm and 82 pF (8.6 us), mirror fingers 4 um by 1 um, cascodes
-       5 um at L 0.15 um switched by transmission gates, dummy fingers that
+       5 um at L 0.15 um switched by transmission gates between VCAS and
+       VPLATE, dummy fingers that
        cancel the kick of a leg's turn-on. LP unit 0.22 mA, HP unit 0.36 mA.
        A cascoded copy of IREF and a pfet mirror make VREF (through 400 kOhm
        and 4.9 pF), VPLATE and VCAS.
@@ -213,12 +216,18 @@ Voltage stress
 --------------
 
 The coverage bench prints the peak gate-source and gate-drain voltage of the
-pair, varactors, bank switches and buffer followers over every band and
-VTUNE point (vstress_max_v, row gate_stress, at most 1.98 V). The on-state
-bank plates sit at VPLATE, so the on switches' gate stays within 1.98 V of
-their plates at ff_cold. In the clean-clone CI run of commit 39f6eb2 the
-largest reading was 1.939 V (ff_cold, HP, band 4, VTUNE 1.6 V, the pair's
-gate to drain).
+pair, varactors, bank switches, buffer followers, the band drivers' last
+stage and the cascode gate-line switches over every band and VTUNE point
+(vstress_max_v, row gate_stress, at most 1.98 V). The on-state bank plates
+sit at VPLATE, so the on switches' gate stays within 1.98 V of their plates
+at ff_cold. Each switch gate is fed from its driver through a res_high_po,
+so it follows the common mode of its plates at twice the carrier while the
+driver holds a quiet output. An off cascode gate line sits at VPLATE, which
+keeps its ripple off the 1.98 V across the off switch. On the drawn core at
+commit 1f32c24 the row reads 1.9804 V at ff_cold, where the band drivers'
+outputs sit at the rails with 0.1 to 0.4 mV of ripple left, and 1.6202 V at
+ss_hot. It is missed at ff_cold and open in the pending list
+(doc/failures.rst, Row gate_stress at the rails).
 
 ``make stress`` (doc/stress.rst) gives the peak gate-oxide and drain-source
 voltage of every MOS device of the IP, from every node of the drawn core as
@@ -227,7 +236,7 @@ band and in LP at bands 0 and 7, each at VTUNE 0.2 and 1.6 V. The gate-oxide
 figure is the larger of the gate-source and gate-drain peaks, and the
 gate-body peak too for devices whose source and drain are one net.
 
-.. list-table:: Largest peaks at 1.98 V
+.. list-table:: Largest peaks at 1.98 V, stress record at commit 1f32c24
    :header-rows: 1
 
    * - Devices
@@ -235,30 +244,37 @@ gate-body peak too for devices whose source and drain are one net.
      - Gate oxide, 85 C
      - Drain-source, -40 C
    * - Pair
-     - 1.939 V
-     - 1.884 V
-     - 2.029 V
+     - 1.940 V
+     - 1.886 V
+     - 2.030 V
+   * - Bank switches
+     - 1.865 V
+     - 1.846 V
+     - 1.051 V
    * - Last inverter of each band driver
-     - 2.122 V
-     - 2.088 V
-     - 2.122 V
-   * - Switches on the off legs' cascode gate lines
-     - 2.015 V
-     - 2.012 V
-     - 1.083 V
+     - 1.9804 V
+     - 1.9802 V
+     - 1.980 V
+   * - Switches on the cascode gate lines
+     - 1.868 V
+     - 1.851 V
+     - 0.946 V
    * - Other logic gates
-     - 1.99 V
-     - 1.99 V
-     - 1.98 V
+     - 1.992 V
+     - 1.990 V
+     - 1.982 V
 
-The pair's drain-source voltage exceeds VDD by design, because its drains
-sit on the tank, which swings above VDD about the inductor's centre tap,
-while its source sits on the tail. The band drivers are over the bound,
-because the on switch's gate capacitance couples the 4 GHz common-mode swing
-of its plates onto the driver's output. This is open in the pending list. A
-logic gate sits at the bound by construction (its input or output at VDD
-against the other rail), and a few millivolts of ripple on its nets put it
-over.
+The pair's drain-source voltage exceeds VDD by design, because its drains sit
+on the tank, which swings above VDD about the inductor's centre tap, while its
+source sits on the tail. A logic gate sits at the bound by construction (its
+input or output at VDD against the other rail), and any ripple on its nets
+puts it over. Behind the gate resistors the band drivers carry less than half
+a millivolt. The EN and HP input inverters reach 1.992 and 1.986 V, because
+the buffer's sink gates couple the RF onto EN, which the bench drives through
+1 kOhm. With the sink gates moved off EN in a test run (ff_cold, HP, band 7,
+VTUNE 1.6 V), EN and HP carried 0.1 mV peak to peak in place of 25 and 7 mV.
+The BAND inputs reach 1.982 V from their own coupling through the same 1 kOhm.
+This is open in the pending list.
 
 Band changes
 ------------

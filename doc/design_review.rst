@@ -297,8 +297,13 @@ steps, the tail noise deck at other settings and start-up at other settings.
      - The last inverter of a band driver reaches 2.12 V at ff, 1.98 V,
        -40 C, and the off legs' cascode gate-line switches about 2.02 V,
        from the on switch's coupling of its plates' 2 f0 common mode.
-     - Open.
-     - ``make stress``; pending datasheet_stress.
+     - Switch gates fed through res_high_po (74, 37 and 19 kOhm) from
+       drivers held by MOS capacitors, and the off cascode gate lines
+       returned to VPLATE. The gate-line switches read 1.868 V. The
+       drivers read 1.9804 V, at the bound by construction, with 0.4 mV of
+       ripple left on their outputs.
+     - ``make stress``; row gate_stress; pending gate_stress and
+       datasheet_stress.
    * - V2
      - medium
      - A 10% step of the base leg reads nearly twice the pushing of a 0.2%

@@ -357,13 +357,53 @@ so the coverage bench's stress figure, which reads the switch, does not
 show it. The cascode gate lines of the off tail legs ripple by about 35 mV in
 the same way, which puts the switches on those lines at 2.01 V.
 
-Status: open (signoff/pending, datasheet_stress). On the schematic at
-ff_cold, HP, band 2, VTUNE 0.2 V, nfet MOS capacitors on the switch gate
-lines (W 20 um, L 8 um, one finger on bit 0, two on bit 1, four on bit 2,
-about 1.4 pF a finger) took the on line's peak from 2.13 to 2.00 V and the off
-lines' ripple from 0.10 to 0.03 V. They are not drawn yet. They belong with
-the plate biasing of the band bank, which sits in the same part of the
-layout.
+The first trial put nfet MOS capacitors on the switch gate lines (W 20 um,
+L 8 um, one finger on bit 0, two on bit 1, four on bit 2). On the schematic at
+ff_cold, HP, band 2, VTUNE 0.2 V they took the on line's peak from 2.13 to
+2.00 V and the off lines' ripple from 0.10 to 0.03 V. At ss_hot, HP, band 3,
+VTUNE 0.2 V they cut the tank swing from 963 to 943 mV, because the
+capacitors of the off bit 2 sit at 0 V, where they are depleted and lossy.
+
+Fix: each switch gate is fed from its driver through a res_high_po of 80,
+40 and 20 um for bits 0, 1 and 2 (74, 37 and 19 kOhm, about 14 ns with the
+switch's gate capacitance). The on gate now follows its plates' common mode,
+and the driver carries only the current through the resistor. One, one and
+two nfet fingers of 20 um at L 8 um on the driver outputs (1.27 pF a finger
+at VDD and 0.35 pF at 0 V) leave about 0.1 mV on a high output and 0.4 mV on
+a low one. The off switch of each cascode gate line returns the line to
+VPLATE (0.13 V at ff_cold) instead of VSS, so the line's ripple no longer
+adds to the 1.98 V across that switch. The resistors leave the tank swing at
+964 mV in the case above.
+
+The stress record at commit 1f32c24 (``make stress``, drawn core as
+extracted) reads 1.9804 V at -40 C and 1.9802 V at 85 C across the last
+inverter of the band drivers, 1.868 V and 1.851 V on the cascode gate-line
+switches, and 1.865 V on the bank switches. On the same core the coverage
+bench (signoff sim) reads swing_high 429.8 mV and swing_low 210.8 mV at
+ss_hot, against 431 and 211 mV in the CI run of commit 39f6eb2, and
+band_overlap 79.4 MHz at ff_cold. The drivers stay a fraction of a millivolt
+over the bound, which is open (Row gate_stress at the rails).
+
+Row gate_stress at the rails
+----------------------------
+
+With the band drivers' last stage and the cascode gate-line switches added
+to row gate_stress, the coverage bench on the drawn core at commit 1f32c24
+reads 1.9804 V (HP) and 1.9801 V (LP) at ff_cold, against 1.98 V. It reads
+1.6202 V at ss_hot.
+
+Cause: the driver's input and output sit at VDD or VSS, and at ff_cold the
+supply is the bound itself, so any ripple left on them reads over it. Behind
+the gate resistors the outputs keep 0.1 to 0.4 mV at twice the carrier. The
+inputs keep about 0.1 mV, which comes through the first inverter from the
+BAND pins, where the bench's 1 kOhm drive leaves 1 to 3 mV of ripple.
+
+Status: open (signoff/pending, gate_stress). On the schematic at ff_cold,
+HP, band 2, VTUNE 0.2 V, 37 kOhm on every bit without the driver capacitors
+left 3 mV on the outputs and 1.987 V across the last inverter, and the
+capacitors took it to the figures above. Reading 1.98 V would need every one
+of these nodes within 5 uV of its rail, while the BAND pins themselves carry
+millivolts.
 
 VREF climbing in long records
 -----------------------------
