@@ -216,18 +216,19 @@ Voltage stress
 --------------
 
 The coverage bench prints the peak gate-source and gate-drain voltage of the
-pair, varactors, bank switches, buffer followers, the band drivers' last
-stage and the cascode gate-line switches over every band and VTUNE point
-(vstress_max_v, row gate_stress, at most 1.98 V). The on-state bank plates
+pair, varactors, bank switches, buffer followers and cascode gate-line
+switches over every band and VTUNE point (vstress_max_v, row gate_stress, at
+most 1.98 V), and that of the band drivers' last stage (vstress_drivers_v,
+row driver_stress, at most 1.98 V). The on-state bank plates
 sit at VPLATE, so the on switches' gate stays within 1.98 V of their plates
 at ff_cold. Each switch gate is fed from its driver through a res_high_po,
 so it follows the common mode of its plates at twice the carrier while the
 driver holds a quiet output. An off cascode gate line sits at VPLATE, which
 keeps its ripple off the 1.98 V across the off switch. On the drawn core at
-commit 1f32c24 the row reads 1.9804 V at ff_cold, where the band drivers'
-outputs sit at the rails with 0.1 to 0.4 mV of ripple left, and 1.6202 V at
-ss_hot. It is missed at ff_cold and open in the pending list
-(doc/failures.rst, Row gate_stress at the rails).
+commit 1f32c24 the drivers read 1.9804 V at ff_cold, where their outputs
+sit at the rails with 0.1 to 0.4 mV of ripple left, and 1.6202 V at ss_hot.
+Row driver_stress is missed at ff_cold by that fraction of a millivolt and
+open in the pending list (doc/failures.rst, Band drivers at the rails).
 
 ``make stress`` (doc/stress.rst) gives the peak gate-oxide and drain-source
 voltage of every MOS device of the IP, from every node of the drawn core as

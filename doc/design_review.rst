@@ -304,8 +304,8 @@ steps, the tail noise deck at other settings and start-up at other settings.
        returned to VPLATE. The gate-line switches read 1.868 V. The
        drivers read 1.9804 V, at the bound by construction, with 0.4 mV of
        ripple left on their outputs.
-     - ``make stress``; row gate_stress; pending gate_stress and
-       datasheet_stress.
+     - ``make stress``; rows gate_stress and driver_stress; pending
+       driver_stress and datasheet_stress.
    * - V2
      - medium
      - A 10% step of the base leg reads nearly twice the pushing of a 0.2%

@@ -382,15 +382,16 @@ switches, and 1.865 V on the bank switches. On the same core the coverage
 bench (signoff sim) reads swing_high 429.8 mV and swing_low 210.8 mV at
 ss_hot, against 431 and 211 mV in the CI run of commit 39f6eb2, and
 band_overlap 79.4 MHz at ff_cold. The drivers stay a fraction of a millivolt
-over the bound, which is open (Row gate_stress at the rails).
+over the bound, which is open (Band drivers at the rails).
 
-Row gate_stress at the rails
-----------------------------
+Band drivers at the rails
+-------------------------
 
-With the band drivers' last stage and the cascode gate-line switches added
-to row gate_stress, the coverage bench on the drawn core at commit 1f32c24
-reads 1.9804 V (HP) and 1.9801 V (LP) at ff_cold, against 1.98 V. It reads
-1.6202 V at ss_hot.
+With the band drivers' last stage read by the coverage bench, the drawn core
+at commit 1f32c24 reads 1.9804 V (HP) and 1.9801 V (LP) at ff_cold, against
+1.98 V. It reads 1.6202 V at ss_hot. The cascode gate-line switches, read in
+row gate_stress, stay at 1.868 V. The drivers have a row of their own,
+driver_stress, so that gate_stress, met before, is still held.
 
 Cause: the driver's input and output sit at VDD or VSS, and at ff_cold the
 supply is the bound itself, so any ripple left on them reads over it. Behind
@@ -398,10 +399,11 @@ the gate resistors the outputs keep 0.1 to 0.4 mV at twice the carrier. The
 inputs keep about 0.1 mV, which comes through the first inverter from the
 BAND pins, where the bench's 1 kOhm drive leaves 1 to 3 mV of ripple.
 
-Status: open (signoff/pending, gate_stress). On the schematic at ff_cold,
-HP, band 2, VTUNE 0.2 V, 37 kOhm on every bit without the driver capacitors
-left 3 mV on the outputs and 1.987 V across the last inverter, and the
-capacitors took it to the figures above. Reading 1.98 V would need every one
+Status: open (signoff/pending, driver_stress), after three attempts: MOS
+capacitors on the switch gate lines alone (2.00 V on the schematic at
+ff_cold, HP, band 2, VTUNE 0.2 V), 37 kOhm on every bit without the driver
+capacitors (3 mV left on the outputs, 1.987 V across the last inverter), and
+the resistors with the capacitors (1.9804 V, the figures above). Reading 1.98 V would need every one
 of these nodes within 5 uV of its rail, while the BAND pins themselves carry
 millivolts.
 

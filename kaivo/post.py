@@ -189,6 +189,7 @@ def coverage_window(t, columns, name, t_from, t_to, threshold, hp):
         "margin": margin,
         "mirror": min(float(np.min(column(columns, drain, name)[window])) for drain in drains),
         "stress": float(np.max(column(columns, "stress", name)[window])),
+        "drivers": float(np.max(column(columns, "drivers", name)[window])),
     }
 
 
@@ -263,6 +264,7 @@ def coverage(folder):
     report("triode_margin_v", waveform.worst([p["margin"] for p in every], "min"))
     report("mirror_drain_v", waveform.worst([p["mirror"] for p in every], "min"))
     report("vstress_max_v", waveform.worst([p["stress"] for p in every], "max"))
+    report("vstress_drivers_v", waveform.worst([p["drivers"] for p in every], "max"))
     report("settle_f_mhz", waveform.worst([abs(p["df"]) for p in every], "max") / 1e6)
     report("settle_swing_pct", waveform.worst([abs(p["dswing"] / p["swing"]) for p in every],
                                               "max") * 100)

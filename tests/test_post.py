@@ -250,7 +250,8 @@ def test_osc_without_headroom_fails(tmp_path):
 # one coverage point from a synthetic run: 2 ghz, a swing of 0.3 v over the window before
 # and 0.32 v over the last, 20 khz faster there, and a stress spike in the window before
 
-COVERAGE_COLUMNS = ("vout", "vtank", "idd", "vtp", "vtn", "vgp", "vgn", "vmlp", "vmhp", "stress")
+COVERAGE_COLUMNS = ("vout", "vtank", "idd", "vtp", "vtn", "vgp", "vgn", "vmlp", "vmhp", "stress",
+                    "drivers")
 
 
 def write_coverage_point(folder, span=2 * COVERAGE_WINDOW, columns=COVERAGE_COLUMNS):
@@ -263,7 +264,8 @@ def write_coverage_point(folder, span=2 * COVERAGE_WINDOW, columns=COVERAGE_COLU
     data = {"vout": wave, "vtank": 2 * wave, "idd": np.full_like(t, 5e-3),
             "vtp": 1.8 + wave, "vtn": 1.8 - wave, "vgp": 1.2 - 0.5 * wave, "vgn": 1.2 + 0.5 * wave,
             "vmlp": np.full_like(t, 0.3), "vmhp": np.where(t < split, 0.18, 0.2),
-            "stress": np.where(np.abs(t - (split - 1e-9)) < 1e-11, 2.5, 1.5)}
+            "stress": np.where(np.abs(t - (split - 1e-9)) < 1e-11, 2.5, 1.5),
+            "drivers": np.where(t < split, 1.99, 1.97)}
     write_columns(folder / "coverage_b3_v0.9.dat", t, data, columns)
     return folder
 
@@ -278,6 +280,7 @@ def test_coverage_point_reads_the_last_window_and_the_step_before(tmp_path):
 
     # the spike lies in the window before, so neither it nor that window's drain counts
     assert point["stress"] == pytest.approx(1.5)
+    assert point["drivers"] == pytest.approx(1.97)
     assert point["mirror"] == pytest.approx(0.2)
 
 
@@ -293,8 +296,11 @@ def test_coverage_point_too_short_fails(tmp_path):
 
 
 def test_coverage_point_without_stress_fails(tmp_path):
-    folder = write_coverage_point(tmp_path / "cov", columns=COVERAGE_COLUMNS[:-1])
+    folder = write_coverage_point(tmp_path / "cov", columns=COVERAGE_COLUMNS[:-2])
     with pytest.raises(WaveformError, match="no column stress"):
+        coverage_point(folder, 3, 0.9, THRESHOLD, hp=True)
+    folder = write_coverage_point(tmp_path / "drivers", columns=COVERAGE_COLUMNS[:-1])
+    with pytest.raises(WaveformError, match="no column drivers"):
         coverage_point(folder, 3, 0.9, THRESHOLD, hp=True)
 
 

@@ -91,13 +91,11 @@ the sources named here are the ones simulated.
 
 The drawn core measures 263 by 424 um (111,553 um2); its picture is in the
 datasheet, with the phase noise against offset and its breakdown. Still open
-in signoff/pending: the model's amplitude in the lower bands, the settling
-record at the solver tolerance that keeps the varactor's charge, the band
-bank's turn-on in LP, the logic gates that sit at the 1.98 V bound in the
-stress record, and row gate_stress at ff_cold. Since that run the row also
-reads the band drivers' last stage and the cascode gate-line switches, and
-on the drawn core at commit 1f32c24 it reads 1.9804 V at ff_cold, the
-drivers' outputs sitting at the rails with under half a millivolt of ripple.
+in signoff/pending: the model's amplitude in the lower bands, the band bank's
+turn-on in LP, the logic gates that sit at the 1.98 V bound in the stress
+record, and row driver_stress, the band drivers' last stage, which reads a
+fraction of a millivolt over 1.98 V at ff_cold because its nets sit at the
+rails.
 
 ## Use
 
