@@ -282,14 +282,16 @@ Band changes
 
 BAND may change while the VCO runs. A bank that turns on must bring its
 plates from about 1.1 V down to VPLATE through 220 kOhm, and until they get
-there its switch has little gate drive and loads the tank. In HP the swing
-dips but never stops, and it is back within 10% 2 to 227 ns after the edge
-over tt, ss_hot and ff_cold (``make bandswitch``, doc/bandswitch.rst, drawn
-core as extracted, VTUNE 0.2 V). In LP the oscillation stops for up to
-171 ns at ss_hot (band 3 to 4) and 64 ns at tt (band 0 to 7), and the change
-from band 0 to 7 at ss_hot had not settled 360 ns after the edge. A band
-search should therefore run in HP. Faster plate biasing is open in the
-pending list.
+there its switch has little gate drive and loads the tank. ``make
+bandswitch`` (doc/bandswitch.rst, runs at commit 2bade3a, drawn core as
+extracted, VTUNE 0.2 V) changes the band from 0 to 7, 3 to 4, 4 to 3 and 7 to 0
+at every corner in both modes. In HP the swing dips but never stops, and it
+is back within 10% of its final value at most 277 ns after the edge (ss_hot,
+0 to 7). In LP the oscillation stops for up to 209 ns (ss_hot, 0 to 7), and
+the swing is back within 10% at most 369 ns after the edge (same case); at
+tt the longest is 169 ns. A band search must therefore wait 300 ns in HP and
+400 ns in LP after each band change before it reads the frequency, and
+should run in HP. No limit of the specification bounds this time.
 
 Frequency after wake
 --------------------
@@ -303,7 +305,7 @@ through 400 kOhm. The startup bench prints the change of frequency from
 
 After each edge the settling bench runs 4 us (``make settling-short``,
 doc/settling.rst, tt, band 7, VTUNE 0.2 V, drawn core as extracted, 7 ps,
-RELTOL 1e-4, runs at commit 81f9a5c). The table
+RELTOL 1e-4, runs at commit 2bade3a). The table
 gives the time from the edge until the swing stays within 10% and the
 frequency within 1 MHz of their values over the last 400 ns of the record.
 
@@ -316,8 +318,8 @@ frequency within 1 MHz of their values over the last 400 ns of the record.
      - Frequency still to come, at most
    * - EN rises, HP
      - 60 ns
-     - 260 ns
-     - 0.14 MHz
+     - 300 ns
+     - 0.10 MHz
    * - EN rises, LP
      - 60 ns
      - 60 ns
@@ -325,10 +327,10 @@ frequency within 1 MHz of their values over the last 400 ns of the record.
    * - HP falls
      - 0 ns
      - 60 ns
-     - 0.08 MHz
+     - 0.10 MHz
    * - HP rises
      - 60 ns
-     - 60 ns
+     - 180 ns
      - 0.14 MHz
 
 The last column bounds what happens after the record: each slow line's
@@ -337,8 +339,8 @@ gate line from the reference's gate, the change of VCAS over the last 400 ns)
 times its static sensitivity from the model bench's slow-line runs at the
 same setting, summed. It is a bound, not a simulated figure. At 150 ns VREF
 is 9 mV under its settled level after EN rises in HP, and the frequency
-1.3 MHz above its settled value. A PLL that starts to lock 150 ns after EN
-therefore sees the frequency move by up to about 1.4 MHz while VREF
+1.4 MHz above its settled value. A PLL that starts to lock 150 ns after EN
+therefore sees the frequency move by up to about 1.5 MHz while VREF
 recovers, most of it within the first 300 ns. The full record over five time
 constants of the gate line (``make settling``, 43 us a case, about 5.3 CPU
 hours a case at this tolerance) has not been run, because it does not fit a

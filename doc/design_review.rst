@@ -239,7 +239,7 @@ held by a row of the project's configuration or recorded by a make target.
        circuit's. The bench now runs at 7 ps and RELTOL 1e-4. The
        records run 4 us after each edge and a bound covers the rest (case
        V5): swing within 10% after at most 60 ns, frequency within 1 MHz
-       after 60 to 260 ns, at most 0.14 MHz still to come.
+       after 60 to 300 ns, at most 0.14 MHz still to come.
      - ``make settling-short`` (doc/settling.rst), ``make charge-check``
        (doc/charge_check.rst).
    * - P1
@@ -337,11 +337,14 @@ steps, the tail noise deck at other settings and start-up at other settings.
      - 4 us records after EN rises in both modes and after HP rises and
        falls, closed by a bound from each slow line's remaining deviation
        times its static sensitivity (at most 0.14 MHz). The frequency is
-       within 1 MHz of its 4 us value 60 to 260 ns after the edge.
+       within 1 MHz of its 4 us value 60 to 300 ns after the edge.
      - ``make settling-short`` (doc/settling.rst); the datasheet's settling
        table. The 43 us record (``make settling``) was not run.
    * - V6
      - low
      - A band change in LP at ss_hot stops the oscillation for about 180 ns.
-     - Open.
-     - pending band_switch_recovery.
+     - Stated as a characteristic: at most 277 ns (HP) and 369 ns (LP) from a
+       BAND edge to a swing within 10%, so a band search waits 300 ns in HP
+       and 400 ns in LP. No repair was made.
+     - ``make bandswitch`` at every corner in both modes (doc/bandswitch.rst);
+       the datasheet's band-change section.

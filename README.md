@@ -80,7 +80,7 @@ the sources named here are the ones simulated.
 | pn_high_stretch | at most -116 dBc/Hz | -115.6 (tt) | -112.9 (ff_cold) | missed (stretch, printed) |
 | pn_range_stretch | at least 12 dB | 2.8 (tt) | 1.9 (ff_cold) | missed (stretch, printed) |
 | model_amplitude | at most 15 % | 10.1 (tt) | 11.6 (ss_hot) | met at the bench's settings (see model_amplitude_bands in signoff/pending) |
-| wake_drift | at most 2 MHz | 0.118 (tt hp=0) | 0.846 (ff_cold hp=1) | met (but see settling_frequency in signoff/pending) |
+| wake_drift | at most 2 MHz | 0.118 (tt hp=0) | 0.846 (ff_cold hp=1) | met (4 us records and a bound in doc/settling.rst) |
 | bias_noise | at most 3 nV/sqrt(Hz) | 2.061 (tt) | 2.411 (ff_cold) | met |
 | tail_noise | at most 0.2 nA/sqrt(Hz) | 0.113 (tt hp=1) | 0.127 (ff_cold hp=1) | met (schematic) |
 | iref_headroom | at least 0.45 V | 1.013 (tt hp=1) | 0.796 (ss_cold hp=1) | met |
@@ -91,9 +91,8 @@ the sources named here are the ones simulated.
 
 The drawn core measures 263 by 424 um (111,553 um2); its picture is in the
 datasheet, with the phase noise against offset and its breakdown. Still open
-in signoff/pending: the model's amplitude in the lower bands, the band bank's
-turn-on in LP, the logic gates that sit at the 1.98 V bound in the stress
-record, and row driver_stress, the band drivers' last stage, which reads a
+in signoff/pending: the model's amplitude in the lower bands, the logic gates
+that sit at the 1.98 V bound in the stress record, and row driver_stress, the band drivers' last stage, which reads a
 fraction of a millivolt over 1.98 V at ff_cold because its nets sit at the
 rails.
 
