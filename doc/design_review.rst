@@ -321,7 +321,7 @@ steps, the tail noise deck at other settings and start-up at other settings.
      - The model steps the varactor nodes themselves and evaluates the slow
        lines over VTUNE in 0.1 V steps at bands 0 and 7 (``make model-map``),
        and runs at the worst setting found as well as at the top of the
-       range. It reads up to 1010 MHz/V (LP, ff_cold, VTUNE 0.4 V).
+       range. It reads up to about 1000 MHz/V (LP, ff_cold, VTUNE 0.4 V).
      - the model bench at band 0, VTUNE 0.4 V; doc/model_map.rst.
    * - V4
      - low

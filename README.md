@@ -47,10 +47,12 @@ row asks. Every whole-circuit bench simulates the drawn core as extracted
 (capacitance only, fingers merged), with the VB generator and the buffer on
 their schematics and estimated wire loads; tail_noise simulates the tail's
 schematic alone. The figures are those of `.ci/run` on a clean clone of
-commit 39f6eb2 on 2026-12-25 with an empty HOME (770 s wall and 76 core-minutes
-of CPU on 8 cores). Its verdict was SIGNOFF PASS for signoff/kaivo.toml, with
-the stretch rows printed and missed, and SIGNOFF PASS for signoff/kaivo_core.toml.
-`signoff run --release` on the same clone gave SIGNOFF PASS for both
+commit 99506f4 on 2026-12-25 with an empty HOME (832 s wall and 82 core-minutes
+of CPU on 8 cores). Its verdict was SIGNOFF OPEN for signoff/kaivo.toml, where
+the only failing item, row driver_stress, stands in signoff/pending and the
+stretch rows are printed and missed, and SIGNOFF PASS for
+signoff/kaivo_core.toml. `signoff run --release` on the clean clone of commit
+39f6eb2, before the band-driver repair, gave SIGNOFF PASS for both
 configurations. Each coverage point starts from the operating
 point with EN high and is read over the last 15 ns of 40 ns (doc/failures.rst,
 Gate stress with VB settled). The seeds are fixed, so a rerun reproduces the
@@ -66,27 +68,28 @@ the sources named here are the ones simulated.
 | function_tt | at least 1700 and at most 2200 MHz | 1838 (tt hp=1) | 1838 (tt hp=1) | met |
 | function | at least 1700 and at most 2200 MHz | 1853 (tt hp=0) | 1714 (ss_hot hp=1) | met |
 | coverage_bottom | at most 1700 MHz | 1512 (tt hp=0) | 1654 (ff_cold hp=1) | met |
-| coverage_top | at least 2200 MHz | 2340 (tt hp=0) | 2247 (ss_hot hp=0) | met |
+| coverage_top | at least 2200 MHz | 2340 (tt hp=0) | 2246 (ss_hot hp=0) | met |
 | band_overlap | at least 20 MHz | 99.9 (tt hp=1) | 79.4 (ff_cold hp=1) | met |
-| startup | at most 150 ns | 25.9 (tt hp=0) | 47.6 (ss_hot hp=0) | met |
-| mode_switch | at most 150 ns | 7.64 (tt) | 16.6 (ss_cold) | met |
-| swing_high | at least 200 mV | 465 (tt hp=1) | 431 (ss_hot hp=1) | met |
+| startup | at most 150 ns | 25.9 (tt hp=0) | 47.5 (ss_hot hp=0) | met |
+| mode_switch | at most 150 ns | 8.16 (tt) | 15.3 (ss_cold) | met |
+| swing_high | at least 200 mV | 463 (tt hp=1) | 430 (ss_hot hp=1) | met |
 | swing_low | at least 150 mV | 250 (tt hp=0) | 211 (ss_hot hp=0) | met |
-| swing_low_mismatch | at least 150 mV | 301 (tt hp=0 sample 1) | 278 (tt hp=0 sample 5) | met |
+| swing_low_mismatch | at least 150 mV | 318 (tt hp=0 sample 1) | 291 (tt hp=0 sample 10) | met |
 | current_high | at most 10 mA | 6.58 (tt hp=1) | | met |
 | current_low | at most 3.5 mA | 3.25 (tt hp=0) | | met |
-| pn_high | at most -110 dBc/Hz | -115.6 (tt) | -112.9 (ff_cold) | met (model estimate) |
+| pn_high | at most -110 dBc/Hz | -115.6 (tt) | -113.1 (ff_cold) | met (model estimate) |
 | pn_low | at most -100 dBc/Hz | -112.8 (tt) | -111.0 (ff_cold) | met (model estimate) |
-| pn_high_stretch | at most -116 dBc/Hz | -115.6 (tt) | -112.9 (ff_cold) | missed (stretch, printed) |
-| pn_range_stretch | at least 12 dB | 2.8 (tt) | 1.9 (ff_cold) | missed (stretch, printed) |
-| model_amplitude | at most 15 % | 10.1 (tt) | 11.6 (ss_hot) | met at the bench's settings (see model_amplitude_bands in signoff/pending) |
-| wake_drift | at most 2 MHz | 0.118 (tt hp=0) | 0.846 (ff_cold hp=1) | met (4 us records and a bound in doc/settling.rst) |
+| pn_high_stretch | at most -116 dBc/Hz | -115.6 (tt) | -113.1 (ff_cold) | missed (stretch, printed) |
+| pn_range_stretch | at least 12 dB | 2.8 (tt) | 2.1 (ff_cold) | missed (stretch, printed) |
+| model_amplitude | at most 15 % | 10.5 (tt) | 11.8 (ss_hot) | met at the bench's settings (see model_amplitude_bands in signoff/pending) |
+| wake_drift | at most 2 MHz | 0.127 (tt hp=0) | 0.857 (ff_cold hp=1) | met (4 us records and a bound in doc/settling.rst) |
 | bias_noise | at most 3 nV/sqrt(Hz) | 2.061 (tt) | 2.411 (ff_cold) | met |
 | tail_noise | at most 0.2 nA/sqrt(Hz) | 0.113 (tt hp=1) | 0.127 (ff_cold hp=1) | met (schematic) |
 | iref_headroom | at least 0.45 V | 1.013 (tt hp=1) | 0.796 (ss_cold hp=1) | met |
-| triode_margin | at least 0 V | 0.356 (tt hp=1) | 0.125 (ss_hot hp=1) | met |
-| mirror_drain | at least 0.15 V | 0.255 (tt hp=1) | 0.198 (ff_cold hp=1) | met |
-| gate_stress | at most 1.98 V | 1.664 (tt hp=1) | 1.939 (ff_cold hp=1) | met |
+| triode_margin | at least 0 V | 0.359 (tt hp=1) | 0.127 (ss_hot hp=1) | met |
+| mirror_drain | at least 0.15 V | 0.255 (tt hp=1) | 0.197 (ff_cold hp=1) | met |
+| gate_stress | at most 1.98 V | 1.667 (tt hp=1) | 1.940 (ff_cold hp=1) | met |
+| driver_stress | at most 1.98 V | 1.800 (tt hp=1) | 1.9804 (ff_cold hp=1) | missed by 0.4 mV at ff_cold, pending (signoff/pending) |
 | core_top (drawn core) | at least 2200 MHz | 2341 (tt hp=0) | 2248 (ss_hot hp=0) | met |
 
 The drawn core measures 263 by 424 um (111,553 um2); its picture is in the
