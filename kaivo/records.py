@@ -1,6 +1,7 @@
 """Figures that signoff sim prints for each run, read back by the record tools."""
 
 import re
+import subprocess
 from pathlib import Path
 
 LINE = re.compile(r"^(\w+) (\S+)((?: [\w.]+=\S+)*): (.*)$")
@@ -40,6 +41,20 @@ def corner_of(folder, corners):
     """
     name = Path(folder).name
     return next((corner for corner in corners if name == corner or name.startswith(corner + "_")), None)
+
+
+def head_commit():
+    """Short hash of the checkout's HEAD, which a record names as the commit of its runs."""
+    return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                          text=True).stdout.strip()
+
+
+def list_table(columns, rows, title=None):
+    """Lines of an rst list-table with one header row."""
+    lines = [".. list-table::" + (f" {title}" if title else ""), "   :header-rows: 1", ""]
+    for row in [columns, *rows]:
+        lines += ["   * - " + row[0]] + [f"     - {cell}" for cell in row[1:]]
+    return lines
 
 
 def write(path, lines):

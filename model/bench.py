@@ -19,6 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from kaivo import waveform
+from kaivo.netlist import logical_lines
 from kaivo.waveform import WaveformError
 from model import ModelError, corners
 from model.amplitude import fundamental_amplitude, phasor, steady_amplitude
@@ -80,7 +81,6 @@ def corner_design(folder):
 
 def pair_fingers(cells):
     """Fingers a side of the pair, read from its drawn device, and a check of its size."""
-    from kaivo.netlist import logical_lines
     for line in logical_lines(cells):
         words = line.split()
         nets = [word for word in words if "=" not in word]
@@ -256,12 +256,13 @@ def slow_lines(folder, roles, base, steps):
     return sensitivity, lines
 
 
-def line_term(line, offset):
+def line_term(name, line, offset):
     sensitivity, frequencies, total, _ = line
-    return Line("", sensitivity, math.sqrt(float(np.interp(offset, frequencies, total))))
+    return Line(name, sensitivity, math.sqrt(float(np.interp(offset, frequencies, total))))
 
 
-def white_sources(folder, roles, tank_isf, gate_isf, tank_y, gate_y, pair_rms, tail_rms):
+def white_sources(folder, roles, tank_isf, gate_isf, tank_y, gate_y, pair_rms, tail_rms,
+                  tail_density):
     """Noise currents near the carrier (A^2/Hz), each with the rms of its effective ISF."""
     _, tank_groups, _ = noise_table(folder / "noise", "noise_tank.raw", roles)
     _, gate_groups, _ = noise_table(folder / "noise", "noise_gate.raw", roles)
@@ -279,8 +280,7 @@ def white_sources(folder, roles, tank_isf, gate_isf, tank_y, gate_y, pair_rms, t
 
     # the tail's white noise, read at the top of the .noise sweep, stands for its density
     # near 2 f0, which the tail's switching splits between the sides
-    _, _, tail_power = noise_table(folder / "noise", "noise_tail.raw", roles)
-    white.append(Effective("tail near 2 f0", tail_rms, float(tail_power[-1])))
+    white.append(Effective("tail near 2 f0", tail_rms, tail_density))
     return white
 
 
@@ -329,7 +329,8 @@ def evaluate(folder, design, roles, finger, fingers, hp, band, vtune, workers, s
     result = {
         "band": band, "vtune": vtune, "f_hz": base["f"], "amplitude_v": base["amplitude"],
         "tail_current_a": bias["current"], "sensitivity": sensitivity,
-        "slow": {name: line_term(line, OFFSET).term(q_max, OFFSET) for name, line in lines.items()},
+        "slow": {name: line_term(name, line, OFFSET).term(q_max, OFFSET)
+                 for name, line in lines.items()},
         "line_groups": {name: {group: float(np.interp(OFFSET, line[1], power))
                                for group, power in line[3].items()}
                         for name, line in lines.items()},
@@ -360,13 +361,12 @@ def evaluate(folder, design, roles, finger, fingers, hp, band, vtune, workers, s
     carried = gamma * tail_split(finger, gates, drains, source)
     carried_mean = cycle_mean(t, carried, inside)
     tail_rms = math.sqrt(max(cycle_mean(t, carried ** 2, inside) - carried_mean ** 2, 0.0))
-    white = white_sources(folder, roles, tank_isf, gate_isf, tank_y, gate_y, pair_rms, tail_rms)
+    white = white_sources(folder, roles, tank_isf, gate_isf, tank_y, gate_y, pair_rms, tail_rms,
+                          float(lines["tail current"][2][-1]))
 
     def at(offset):
-        sources = list(white)
-        for name in ("tail current", "vb", "varactor bias"):
-            term = line_term(lines[name], offset)
-            sources.append(Line(name, term.sensitivity, term.density))
+        sources = white + [line_term(name, lines[name], offset)
+                           for name in ("tail current", "vb", "varactor bias")]
         return estimate(sources, q_max, offset)
 
     offsets = lines["vb"][1]

@@ -1,4 +1,4 @@
-from kaivo.records import corner_of, deck_param, numbers, runs
+from kaivo.records import corner_of, deck_param, head_commit, list_table, numbers, runs
 
 OUTPUT = """varactor_charge tt rtol=0.001 tstep=1.4e-11: vref_1us=1.4478, drift_mv_us=5.511
 pushing ss_cold grow=0.1 hp=1: f_mhz=2012.5, itail_ma=2.94
@@ -47,3 +47,16 @@ def test_corner_from_the_run_folder_with_underscores_in_names():
     assert corner_of("build/slope/spec/slope/ss_cold_band_1.0_hp_1.0", corners) == "ss_cold"
     assert corner_of("runs/tt", corners) == "tt"
     assert corner_of("runs/ss_band_1.0", corners) is None
+
+
+def test_list_table_writes_header_and_rows():
+    lines = list_table(["Band", "HP"], [["0", "-115.6"], ["7", "-122.5"]], "Map")
+    assert lines == [".. list-table:: Map", "   :header-rows: 1", "",
+                     "   * - Band", "     - HP", "   * - 0", "     - -115.6",
+                     "   * - 7", "     - -122.5"]
+    assert list_table(["Row"], [])[0] == ".. list-table::"
+
+
+def test_head_commit_is_a_short_hash():
+    commit = head_commit()
+    assert len(commit) >= 7 and all(char in "0123456789abcdef" for char in commit)

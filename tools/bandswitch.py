@@ -39,8 +39,7 @@ def main():
     parser.add_argument("--modes", default="1,0")
     parser.add_argument("--out", default="build/bandswitch")
     parser.add_argument("--record", default="doc/bandswitch.rst")
-    parser.add_argument("--commit", default=subprocess.run(
-        ["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip())
+    parser.add_argument("--commit", default=records.head_commit())
     args = parser.parse_args()
 
     lines = [

@@ -63,25 +63,18 @@ def main():
         "at tt (both modes where the row has two), least and greatest are over every corner,",
         "mode and sample that the row runs. Model figures are estimates.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Row",
-        "     - Unit",
-        "     - Least",
-        "     - Typical",
-        "     - Greatest",
-        "     - Source",
     ]
+    rows = []
     for config in args.configs.split(","):
         figures = read(Path(args.runs) / config / "spec" / "values.csv")
         for row, figure in figures.items():
             values = [value for _, value in figure["values"]]
             typical = [value for where, value in figure["values"] if where.split()[0] == "tt"
                        and "sample" not in where]
-            lines += [f"   * - {row}", f"     - {figure['unit']}", f"     - {cell(min(values))}",
-                      "     - " + (", ".join(cell(value) for value in typical) or "none at tt"),
-                      f"     - {cell(max(values))}", f"     - {source(config, row)}"]
+            rows.append([row, figure["unit"], cell(min(values)),
+                         ", ".join(cell(value) for value in typical) or "none at tt",
+                         cell(max(values)), source(config, row)])
+    lines += records.list_table(["Row", "Unit", "Least", "Typical", "Greatest", "Source"], rows)
     records.write(args.record, lines)
     return 0
 

@@ -130,8 +130,7 @@ def main():
     parser.add_argument("--plot", default="doc/plots/settling_tt.png")
     parser.add_argument("--reuse", action="store_true",
                         help="read the waveforms that an earlier run left in --out, run nothing")
-    parser.add_argument("--commit", default=subprocess.run(
-        ["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip())
+    parser.add_argument("--commit", default=records.head_commit())
     parser.add_argument("--bound", action="store_true",
                         help="close a short record with the slow lines' remaining deviation")
     args = parser.parse_args()
