@@ -41,7 +41,8 @@ Pins
    * - VTUNE
      - input
      - 0.2 to 1.6 V
-     - fine tuning, frequency rises with VTUNE
+     - fine tuning, frequency rises with VTUNE. Driven through the loop
+       filter's 1 kOhm with 100 pF at the pin, as in the sign-off benches.
    * - IREF
      - input
      - 20 uA into the pin, pin at most VDD - 0.45 V
@@ -117,7 +118,9 @@ of its channel charge onto the filtered gate line, which recovers only with
 its 8.6 us, so a dummy finger on the inverse enable takes that charge back,
 and the kick stays within 1.5% of the tail current. A one-shot in the VB generator pulls VB and both pair gates
 toward VDD for about 8 ns after the EN edge. Start-up from the EN edge takes
-9 to 48 ns over the corners (startup bench, last CI run).
+9 to 48 ns over the corners (startup bench, last CI run), with the startup
+bench's 1 mV differential kick on the tank; a start from the tank's own noise
+takes longer.
 
 The tail is built of units of 0.22 mA (LP leg) and 0.36 mA (HP leg); HP runs
 both legs. Seven units of each leg always run. BAND1 adds one LP unit and half
